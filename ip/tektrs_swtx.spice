@@ -1,0 +1,36 @@
+* tektrs_swtx: the series Tx switch M1, floated in its own deep n-well.
+*
+* a, b   the switched RF nodes (P1 and P2), both at 0 V DC
+* gdrv   gate drive from tektrs_drv (vdd in Tx, 0 in Rx); g is the internal gate node
+* vdnw   deep n-well bias from the pump (3.3 to 5.5 V); dnw is the well itself
+* bw     the isolated p-well, M1's body; held at vss through Rb
+* sub    the substrate under the core: the poly resistors' third terminal
+* vss    ground
+*
+* The MOS model has no well junctions: p-well to DNW and DNW to substrate are the kit's
+* diodes, placed in tektrs_rf on the ports bw and dnw.
+*
+* M1: 80 fingers of 4 um, L = 0.15 um, W = 320 um. A one-transistor run (the ronw
+* bench) gives Ron x W = 1086 ohm um at ss_hot, so Ron1 = 3.39 ohm at ss_hot and
+* 2.39 ohm at tt (the architecture, Budgets: <= 4 ohm at ss_hot). 4 um fingers sit
+* mid-bin and keep the poly gate resistance per finger low.
+* Junctions: 81 diffusion strips of 0.29 um x 4 um (even nf: a on the 40 inner strips,
+* b on the 41 others with both ends); ps and pd are whole strip perimeters, gate edges
+* included, as Magic extracts them.
+.subckt tektrs_swtx a b gdrv vdnw bw dnw sub vss
+xm1 a g b bw sky130_fd_pr__nfet_01v8 l=0.15 w=320 nf=80
++ ad={40*4*0.29} pd={40*2*(4+0.29)} as={41*4*0.29} ps={41*2*(4+0.29)}
+* Rg 20 kOhm (res_high_po w 0.35, l 19.2): the gate node's capacitance at 2.45 GHz is
+* 0.47 pF on, 0.24 pF off (tt), so omega Rg Cg = 145 on, 75 off: the oxide sees < 1/30
+* of the swing (the design review, R5: >= 30). Gate time constant about 9.4 ns
+* (the architecture asks <= 50 ns).
+xrg gdrv g sub sky130_fd_pr__res_high_po w=0.35 l=19.2
+* Rb 20 kOhm: body to vss. The p-well's capacitance is 0.40 pF (junctions and channel
+* to it, the p-well/DNW diode), so omega Rb Cb = 124 (>= 10): the p-well follows 97%
+* of P2's swing in Tx at tt and the S/D-body junctions stay reverse biased.
+xrb bw vss sub sky130_fd_pr__res_high_po w=0.35 l=19.2
+* Rdnw 20 kOhm: with 0.10 pF of well junctions on the DNW, omega R C = 31 (>= 10), so
+* the DNW follows part of the p-well's swing (about 55% of P2 at tt); it carries only
+* junction leakage, so it drops nothing at DC.
+xrd vdnw dnw sub sky130_fd_pr__res_high_po w=0.35 l=19.2
+.ends tektrs_swtx
