@@ -1,0 +1,34 @@
+"""Measurement procedures of the tektrs T/R switch benches.
+
+Modules:
+    ngspice      read ngspice's wrdata files; run ngspice in batch and check the run
+    netlist      inline a block's .include files and drop subcircuits defined elsewhere
+    sparams      S-parameter figures through scikit-rf (loss, return loss, isolation)
+    trim         the receive-match trim procedure (least |S33| at 2.45 GHz)
+    compression  fundamental by projection over whole periods; transducer gain
+
+Every bad input (a missing or garbled ngspice output, a code outside 0-7, a band
+with no point at the asked frequency, a failed simulation) raises MeasurementError
+with a message that says what is wrong and where; the bench scripts turn it into a
+message on stderr and a non-zero exit, never a figure.
+"""
+
+import sys
+
+
+class MeasurementError(Exception):
+    """An input that gives no trustworthy figure; the message says why."""
+
+
+def run_bench(name, main):
+    """Run a bench's main(); on MeasurementError print the reason and exit 1.
+
+    The message goes to stderr and never takes the form 'name = value', which
+    signoff would read as a figure.
+    """
+    try:
+        main()
+    except MeasurementError as error:
+        sys.stdout.flush()
+        print(f"{name}: error: " + " ".join(str(error).split()), file=sys.stderr)
+        sys.exit(1)
