@@ -22,8 +22,12 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
+# Each bench at tt through 'signoff sim' (its figures and rows), then the rows'
+# table of each bench at tt, as signoff sim wrote it.
 benches: $(STAMP)
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	@echo; echo "== results at tt (schematic; not a sign-off) =="
+	@for b in $(BENCHES); do echo; echo "bench $$b:"; cat build/signoff/tektrs.sim.$$b/spec/table.md || exit 1; done
 
 pytest: $(STAMP)
 	python3 -m pytest -q tests

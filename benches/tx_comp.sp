@@ -8,6 +8,7 @@ tektrs tx_comp: Tx gain compression at 18 dBm output, transient of the whole top
 * the small-signal gain's value for 18 dBm at P2 raised by 0.5 dB, the row's limit:
 * if the switch compresses by less, P2 gets more than 18 dBm and the compression
 * read is that of a higher power, so the row is judged no easier than stated.
+* Time step at most 4 ps, about 100 points a period.
 * comp_db, pout_dbm and the gains come from the fundamental over the whole periods
 * from 60 ns on (the post script). The device voltages (design review R5, the
 * architecture's device-voltage budget) are the greatest over the same window.
@@ -45,7 +46,7 @@ set wr_vecnames
 option noinit
 
 * --- small level ---------------------------------------------------------------
-tran 5p 150n 0 8p
+tran 4p 150n 0 4p
 wrdata tx_comp_small.txt v(emf) v(p2)
 meas tran vpp_small pp v(p2) from=60n to=150n
 let points_small = length(time)
@@ -54,7 +55,7 @@ let points_small = length(time)
 let aemf_large = 0.1 * 2.512 / (vpp_small / 2) * 1.0593
 alterparam aemf = $&aemf_large
 reset
-tran 5p 150n 0 8p
+tran 4p 150n 0 4p
 wrdata tx_comp_large.txt v(emf) v(p2)
 let points_large = length(time)
 
@@ -136,6 +137,13 @@ foreach nd n1 n2 f1a f1b f2a f2b h1a h1b h2a h2b
   end
 end
 echo "pump_vmax_v = $&pump_vmax"
+* the p-wells' mean over the window, printed beside the figures that it shifts: their
+* only DC path is Rb to vss and no junction conducts, so a mean much away from 0 V is
+* a numerical error (the kit's well diodes once gave up to 0.6 V; design notes)
+meas tran bw1_mean avg b1n from=60n to=150n
+meas tran bw2_mean avg b2n from=60n to=150n
+echo "m1_body_mean_v = $&bw1_mean"
+echo "m2_body_mean_v = $&bw2_mean"
 echo "points_n = $&points_large"
 .endc
 .end

@@ -15,6 +15,7 @@
 * impedance at P2.
 .include tektrs_core.spice
 .include ../models/l1_q10.spice
+.include ../models/well_diodes.spice
 
 .subckt tektrs_rf p1 p2 p3 g1 g2 vdnw t0 t1 t2 vss params: rsub=200
 xcore p1 p2 p3 g1 g2 vdnw t0 t1 t2 bw1 dnw1 bw2 dnw2 sub vss tektrs_core
@@ -29,19 +30,23 @@ xc2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=24.15 l=24.15
 
 xl1 p2 p3 l1_q10
 
-* Well junction diodes, full kit models (the MOS model has none; the architecture,
-* Blocks). Sizes from the planned wells:
+* Well junction diodes (the MOS model has none; the architecture, Blocks): the kit's
+* diode_pw2dn and diode_ps2dn as copied by tools/well_diodes.py into
+* models/well_diodes.spice, every parameter the kit's but the series resistance rs,
+* set to 0: the kit's few picoohms made ngspice solve M2's p-well to 0.68 V instead of
+* 0 V at ff_cold and stopped transients with 'timestep too small' (design notes).
+* Sizes from the planned wells:
 * M1: 80 fingers in two rows of 40 at 0.44 um pitch (17.9 x 4.3 um each), a p+ tap
 *     between the rows and a tap ring: p-well 19.8 x 11.3 um = 224 um2, perimeter 62 um
 *     (p-well to DNW: bottom area and the side facing the n-well ring). DNW 1.1 um
 *     beyond the p-well each side, its n-well ring 0.4 um beyond the DNW: 22.8 x 14.3 um
 *     = 326 um2, perimeter 74 um (DNW and ring to substrate).
-* M2: 120 fingers in three rows of 40: p-well 19.8 x 16.5 um = 327 um2, perimeter
-*     73 um; DNW with ring 22.8 x 19.5 um = 445 um2, perimeter 85 um.
-xdpw1 bw1 dnw1 sky130_fd_pr__model__parasitic__diode_pw2dn area=224 perim=62
-xdps1 sub dnw1 sky130_fd_pr__model__parasitic__diode_ps2dn area=326 perim=74
-xdpw2 bw2 dnw2 sky130_fd_pr__model__parasitic__diode_pw2dn area=327 perim=73
-xdps2 sub dnw2 sky130_fd_pr__model__parasitic__diode_ps2dn area=445 perim=85
+* M2: 130 fingers in three rows of 44, 43 and 43: p-well 21.3 x 16.5 um = 351 um2,
+*     perimeter 76 um; DNW with ring 24.3 x 19.5 um = 474 um2, perimeter 88 um.
+xdpw1 bw1 dnw1 tektrs_pw2dn area=224 perim=62
+xdps1 sub dnw1 tektrs_ps2dn area=326 perim=74
+xdpw2 bw2 dnw2 tektrs_pw2dn area=351 perim=76
+xdps2 sub dnw2 tektrs_ps2dn area=474 perim=88
 
 * Estimated wire loads to the substrate, until the core is drawn. Basis: the kit's
 * Magic extraction table, metal 4 over substrate 8.42 aF/um2 and 36.68 aF/um of edge;

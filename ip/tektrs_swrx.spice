@@ -10,22 +10,30 @@
 * In Tx M2 shorts P3 so that L1 and C2 resonate into a high impedance at P2; its Ron
 * sets the tank's Q and the Tx isolation (|S31| about Ron2 / 50).
 *
-* M2: 120 fingers of 4 um, L = 0.15 um, W = 480 um. Ron x W = 1086 ohm um at ss_hot
-* (the ronw bench) gives Ron2 = 2.26 ohm at ss_hot and 1.60 ohm at tt (the architecture,
-* Budgets: <= 2.5 ohm at ss_hot). Its off capacitance joins C3 in Rx, where the trim
-* takes its spread.
-* Junctions: 121 strips of 0.29 um x 4 um; a (the RF drain) on the 60 inner strips,
-* vss on the 61 others with both ends; whole strip perimeters, gate edges included, as
+* M2: 130 fingers of 4 um, L = 0.15 um, W = 520 um. Ron x W at the gate-on level
+* (0.9 x VDD, below) is 1238 ohm um at ss_hot (the ronw bench), so Ron2 = 2.38 ohm at
+* ss_hot and 1.63 ohm at tt (the architecture, Budgets: <= 2.5 ohm at ss_hot; 480 um
+* gave 2.58 ohm once the gate-on level fell to 0.9 x VDD). Its off capacitance joins
+* C3 in Rx, where the trim takes its spread.
+* Junctions: 131 strips of 0.29 um x 4 um; a (the RF drain) on the 65 inner strips,
+* vss on the 66 others with both ends; whole strip perimeters, gate edges included, as
 * Magic extracts them.
 .subckt tektrs_swrx a gdrv vdnw bw dnw sub vss
-xm2 a g vss bw sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=120
-+ ad={60*4*0.29} pd={60*2*(4+0.29)} as={61*4*0.29} ps={61*2*(4+0.29)}
-* Rg 20 kOhm: the gate node's capacitance is 0.73 pF on, 0.37 pF off (tt), so
-* omega Rg Cg = 224 on, 113 off (the design review, R5: >= 30); gate time constant
-* about 14.6 ns (<= 50 ns).
+xm2 a g vss bw sky130_fd_pr__nfet_01v8 l=0.15 w=520 nf=130
++ ad={65*4*0.29} pd={65*2*(4+0.29)} as={66*4*0.29} ps={66*2*(4+0.29)}
+* Rg 20 kOhm: the gate node's capacitance is about 0.79 pF on, 0.40 pF off (tt, scaled
+* from 480 um by width), so omega Rg Cg = 243 on, 123 off (the design review, R5:
+* >= 30); gate time constant about 14 ns with Rgd (<= 50 ns).
 xrg gdrv g sub sky130_fd_pr__res_high_po w=0.35 l=19.2
-* Rb 20 kOhm: body to vss; 0.61 pF on the p-well, omega Rb Cb = 190 (>= 10).
+* Rb 20 kOhm: body to vss; about 0.66 pF on the p-well, omega Rb Cb = 200 (>= 10).
 xrb bw vss sub sky130_fd_pr__res_high_po w=0.35 l=19.2
 * Rdnw 20 kOhm: 0.13 pF on the DNW, omega R C = 40 (>= 10); leakage current only.
 xrd vdnw dnw sub sky130_fd_pr__res_high_po w=0.35 l=19.2
+* Rgd 180 kOhm (res_high_po w 0.35, l 192.6): with Rg a divider that sets the gate-on
+* level to 0.9 x VDD, ratiometric over the corners since both resistors are the same
+* poly. At 1.98 V (ff) a gate at VDD alone would put 1.98 V across the oxide before any
+* swing; at 0.9 x VDD M2's greatest Vgs, Vgd and Vgb at 18 dBm stay under 1.98 V (tx_comp).
+* Costs 9 uA from the driver in Tx and about 16% of Ron (the ronw bench runs at this
+* level); Rg || Rgd = 18 kOhm keeps omega R Cg >= 30.
+xrgd g vss sub sky130_fd_pr__res_high_po w=0.35 l=192.6
 .ends tektrs_swrx

@@ -1,0 +1,203 @@
+# tektrs design notes
+
+The first cut on transistors (schematic): the sizes' reasons that do not fit beside a
+device, the figures of the design runs, and each design failure met with its cause and
+its fix. Every figure names the run that made it. `signoff sim signoff/tektrs.toml
+BENCH --corner C` is written `sim BENCH C`; the sign-off run is `signoff run
+signoff/tektrs.toml` (its figures are in the README's table). Runs called "design run"
+were ngspice decks of the design work, on the kit's models at the named corner, kept
+outside the project; their figures are what those runs printed and nothing more.
+
+## Switch on-resistance: Ron x W (design review R10)
+
+The ronw bench: nfet_01v8, L = 0.15 um, 24 fingers of 4 um (W = 96 um) with the
+switches' junction areas, body and source at 0 V, 1 mA into the drain (VDS about 8 mV,
+deep triode), gate at the switches' gate-on level.
+
+At the gate-on level 0.9 x VDD (the present design: Rg and Rgd divide the driver's
+VDD, see failure 15), `sim ronw C` at each corner:
+
+| Corner | VDD, temperature | gate (V) | Ron x W (ohm um) | Ron1, W = 320 um (ohm) | Ron2, W = 520 um (ohm) |
+|---|---|---|---|---|---|
+| tt | 1.8 V, 27 C | 1.62 | 847 | 2.65 | 1.63 |
+| ss_hot | 1.62 V, 85 C | 1.458 | 1238 | 3.87 | 2.38 |
+| ss_cold | 1.62 V, -40 C | 1.458 | 882 | 2.76 | 1.70 |
+| ff_hot | 1.98 V, 85 C | 1.782 | 827 | 2.59 | 1.59 |
+| ff_cold | 1.98 V, -40 C | 1.782 | 526 | 1.64 | 1.01 |
+
+The first sizing ran the same bench with the gate at VDD: 766 (tt), 1086 (ss_hot), 764
+(ss_cold), 773 (ff_hot) and 504 (ff_cold) ohm um. The plan's estimate, about
+0.9 kOhm um at ss_hot, was 20% low (failure 1). Ron x W hardly depends on the finger
+width: 760 to 783 ohm um at tt for fingers of 2 to 10 um (design run); 4 um fingers sit
+inside one model bin (3 to 5 um). Budgets (the architecture, Budgets): Ron1 <= 4 ohm and
+Ron2 <= 2.5 ohm at ss_hot; both are rows of the project's own configuration (m1_ron,
+m2_ron).
+
+## Bias networks and node admittances
+
+Rg, Rb and Rdnw are 20 kOhm of res_high_po (w 0.35, l 19.2); Rgd 180 kOhm (l 192.6).
+Node capacitances at 2.45 GHz (design run: 1 A of AC into the node, tt, rsub 200,
+ports in 50 ohm, M2 then 480 um; M2's figures below are scaled to 520 um by width):
+
+| Node | C in Tx | C in Rx | omega R C, R = 20 kOhm (18 kOhm on gates with Rgd) | Budget |
+|---|---|---|---|---|
+| M1 gate | 0.47 pF | 0.24 pF | 130 / 67 | >= 30 (R5) |
+| M2 gate | 0.79 pF | 0.40 pF | 219 / 111 | >= 30 (R5) |
+| bw1 | 0.40 pF | 0.36 pF | 124 | >= 10 |
+| bw2 | 0.66 pF | 0.59 pF | 200 | >= 10 |
+| dnw1 | 0.10 pF | 0.10 pF | 31 | >= 10 |
+| dnw2 | 0.13 pF | 0.13 pF | 40 | >= 10 |
+
+Body tracking in Tx (ac |v(bw1)| / |v(p2)|, design run, first-cut sizes): 0.97 at tt,
+0.98 at ss_hot, 0.97 at ff_cold over rsub 20 to 6500 ohm (budget >= 0.85). The DNW
+follows about 55% of P2. Mode change (design run, TX step, gate from 0 to 90%, gate at
+VDD then): M1 21.5 ns, M2 32 ns at tt, M2 35.7 ns at ss_hot (budget: gate RC <= 50 ns).
+
+## Pi match and trim
+
+Capacitance at P2 besides C2 (design run, Y22 with L1 removed, tt): 64 fF in Tx,
+147 fF in Rx. C2's Tx value (the L1 branch resonating) is 1.21 pF of MIM, its Rx value
+(X = 50 ohm) 1.15 pF: C2 = 1.18 pF, the mean (design review R10); the Tx loss moved by
+0.01 dB over C2 widths of 23 to 25 um. With L1's Q of 10 a C-L-C into 50 ohm matches
+best near 1.0-1.1 pF at P3, not at the lossless 1.3 pF, and the trim picks the least
+|S33|, so C3 is centred on that. Trim bank alone (design run, tt): a code step is
+52.9 fF of a 75.6 fF unit (an off switch leaves 30% of its bank); the switched banks'
+Q at code 7 is 54 at tt and 31 at ss_hot (budget >= 20).
+
+`sim rx_trim tt` after the last change to C3 (16.0 um) prints S33 at 2.45 GHz by code
+0..7: -21.2 -23.8 -27.6 -34.0 -43.4 -31.8 -26.6 -23.4 dB, and picks code 4.
+
+## Pump
+
+Two latched doubler stages (the charge-transfer-switch equivalent of a two-stage
+Dickson, design review R1), each with two 1.0 pF flying MIMs on opposite phases, PMOS
+transfer and NMOS recharge switches of 5 V class with their bodies on stage DC nodes,
+gate doublers for the recharge switches, 4 pF output MIM and 2 kOhm to vdnw.
+Regulation (R2): a 3.6 MOhm divider on VDNW against VDD/2; stop at 2.4 x VDD, restart
+at 2.3 x VDD, dnw_ok up at 2.1 x VDD and down at 2.06 x VDD.
+
+Design runs on the pump:
+- Without regulation (clock gate tied on, whole top): ss_cold n1 3.10 V, n2 4.72 V
+  (2.91 x VDD; the review's diode pump gives 2.9 V); ff_cold 5.69 V, over 5.5 V, the
+  reason for the regulation.
+- Thresholds from a slow ramp of vdnw (3 to 5.5 V in 20 us and back, clock stopped):
+  stop 4.34 V, restart 4.11, dnw_ok up 3.81, down 3.69 at tt; at ss_cold 3.93, 3.66,
+  3.45, 3.32 V; at ff_cold 4.77, 4.52, 4.19, 4.06 V.
+- Static current of the regulation: 2.9 uA from vdd and 1.1 uA from vdnw (about 3.3 uA
+  at vdd through the pump) at tt.
+- EN low: both phases stand still, READY falls 0.7 ns after EN, the supply draws 3.4 uA.
+
+The pump bench in the sign-off run (whole top from EN rising, TX high): vdnw from
+2 us 4.09-4.61 V (tt), 3.68-4.14 (ss_hot), 3.64-4.31 (ss_cold), 4.50-5.05 (ff_hot and
+ff_cold); EN to 3.3 V 0.36 us at tt, 0.53 us at ss_cold (budget 1 us); stage nodes at
+2 us at ss_cold n1 2.95 V, n2 4.12 V; greatest pump node 5.32 V at ff (the stage-2 gate
+doublers); 3 to 11 regulation cycles in the 20 us. Supply current at tt 24.8 uA (row
+200 uA, budget 150 uA): 7.95 uA before the gate dividers, which draw VDD / 200 kOhm
+each from the drivers in Tx.
+
+## The Tx transient: tx_comp
+
+Whole top with the pump running, DNW nodes at 3.3 V by .ic, 150 ns of sine, figures
+from 60 ns, trapezoidal rule at 4 ps. From the sign-off run (figures in the README's
+table; these from its run folders):
+
+| Corner | comp_db | pout (dBm) | small-signal gain (dB) | M1 / M2 p-well mean (V) | time points |
+|---|---|---|---|---|---|
+| tt | 0.0193 | 18.48 | -0.818 | 0.010 / 0.009 | 37,554 |
+| ss_hot | 0.0402 | 18.46 | -0.983 | 0.010 / 0.010 | 37,554 |
+| ss_cold | 0.0286 | 18.47 | -0.838 | 0.009 / 0.007 | 37,554 |
+| ff_hot | 0.0160 | 18.48 | -0.829 | 0.009 / 0.008 | 37,554 |
+| ff_cold | 0.0086 | 18.49 | -0.704 | 0.009 / 0.007 | 37,554 |
+
+The large level is the small-signal gain's value for 18.5 dBm, so every corner reads
+its compression at 18.46-18.49 dBm. The greatest device voltage of a 1.8 V device is
+M1's Vgd, 1.90 V at ff_hot; the gate-on level (0.9 x VDD) sets most of it.
+
+## Design failures met (cause, fix)
+
+1. **Ron x W at ss_hot was 1086 ohm um, not the plan's 0.9 kOhm um**: at W = 250-300 um
+   M1 would have missed 4 ohm. Cause: the plan's estimate. Fix: sizes from the ronw
+   bench, W1 = 320 um, W2 = 480 um (later 520 um, failure 15).
+2. **Least |S33| at code 0, with C3 sized for the lossless 1.3 pF** (20 um MIM): the
+   trim could not reach lower. Cause: with L1's Q = 10 the S33 optimum is near 1.1 pF.
+   Fix: C3 16.5 um, least |S33| between codes 3 and 4 at tt; 16.0 um once M2 grew
+   (code 4 at tt, `sim rx_trim tt`).
+3. **Trim switches of 8 fingers gave the switched banks Q = 19 at ss_hot** (budget 20).
+   Fix: 12 fingers (48 um) a unit, Q = 31; the off residue rose from 22% to 30% of a
+   unit and the span is still +-18%.
+4. **`.param` lines inside tektrs_trim and tektrs_rf broke the sign-off run**
+   ("Mismatch: 2 formal but 0 actual params"). Cause: signoff inlines the core cells
+   and the deck's include chain defines them again. Fix: literal sizes in subcircuits.
+5. **The first ronw deck had an odd finger count and printed a stray figure.** Fix: 24
+   fingers on 12 and 13 strips; figures by echo only.
+6. **The pump inverter's parameter `ln` broke the netlist**: ngspice reads `ln` as its
+   logarithm. Fix: renamed `lch`.
+7. **The regulation chattered at ff_hot** (150 one-clock bursts in 20 us, 22 uA).
+   Cause: the comparator's slow output into a plain inverter; the tap's hysteresis
+   acted only once the output passed the transmission gates' threshold. Fix: a Schmitt
+   trigger after each comparator and the run signal latched while clk is low: 9 to 11
+   clean bursts in 20 us.
+8. **The pump ran 0.28 V past its stop threshold at tt.** Cause: the 3.6 MOhm string's
+   own poly capacitance delayed the taps by about 70 ns. Fix: speed-up MIMs across it.
+9. **Slow start at ss_cold.** Cause: recharge NMOS gates on the partner flying node
+   reached only about n1, so the flying nodes sat a diode below VDD for half the start.
+   Wider switches and stronger drivers moved the start by under 3%. Fix: a small gate
+   doubler per stage; 0.53 us to 3.3 V at ss_cold.
+10. **dnw_ok fell at 2.0 x VDD**, 3.22 V at 1.62 V: READY could stay high below the
+    3.3 V floor. Fix: the fall tap at 2.06 x VDD (3.32 V at ss_cold). Its margin of
+    20 mV is what the mismatch rows of the next issue must judge (pending).
+11. **A DC sweep put the stop threshold below the restart.** Cause: with hysteresis the
+    DC solution jumps between the two stable states. Fix: thresholds from a slow
+    transient ramp.
+12. **The pump bench printed every intermediate measure as a figure.** Fix: the
+    measures write into meas.log in the run folder; only the figures are echoed.
+13. **The output capacitor was first sized on a stand-in load** (2 pF a well): with the
+    real wells (0.1 pF behind 20 kOhm) the wells followed n2's steps, DNW 5.15 V at ff.
+    Fix: Cout 4 pF: 5.05 V at ff; start-up at ss_cold went from 0.31 to 0.53 us.
+14. **The trim stand-in of the Python tests did nothing in a .sp analysis.** Cause: in
+    ngspice 45 an S switch that the operating point shows on still counts as off in an
+    ac or .sp analysis. Fix: behavioural conductances in the stand-in (tests only; the
+    trim bank uses MOS switches). With 0.05 pF units the stand-in's answer sat between
+    two codes; 0.1 pF units give a clear hand answer.
+15. **M1's gate-body voltage at 18 dBm read 1.95-2.01 V at tt with the gate at VDD**
+    (the architecture's device-voltage budget: 1.98 V; `sim tx_comp tt`). Part of it
+    was the false p-well level of failure 16 (design runs took the RF part alone:
+    1.94-1.95 V); the rest is real: the gate sits at VDD and the body tracks only 94%
+    of the swing, since the p-well/DNW junction shunts it and the DNW follows only
+    55%. At ff the gate alone puts 1.98 V on the oxide before any swing, so the gate
+    level had to come down whatever the tracking.
+    - Tried: a DNW bootstrap MIM from M1's DNW to P1 (0.20 pF). Design runs at tt with
+      VDNW ideal: body 98%, Vgb (RF part) 1.84 V; Tx loss +0.01 dB; with a MIM to each
+      of P1 and P2 instead, Rx isolation fell from 21.2 to 18.1 dB (in Rx the MIMs
+      bridge P2 to P1 through the DNW), so P1 alone. The whole top's tx_comp then
+      stopped with 'timestep too small' (the cause was failure 16's, found later).
+      Not kept: the gate-on level below meets every device-voltage row at every corner
+      alone, with at least 0.07 V to spare (README table), and costs no Rx isolation.
+    - Chosen: the gate-on level 0.9 x VDD, from Rgd = 180 kOhm beside each gate with
+      Rg = 20 kOhm (the same poly, so the ratio holds over process and temperature).
+      Cost: Ron up by 11% at tt and 14% at ss_hot (table above), so M2 went from 480
+      to 520 um (2.58 to 2.38 ohm at ss_hot); Tx loss at tt 0.796 -> 0.819 dB, at
+      ss_hot 0.941 -> 0.991 dB (`sim tx_sp C`); 18 uA of divider current in Tx.
+16. **The transients gave the p-wells a false DC level, and tx_comp stopped with
+    'timestep too small'.** Seen: M1's p-well mean over the window read -0.10 to
+    +0.15 V at tt depending on the integration (design runs: trapezoidal <= 8 ps
+    -0.096 V, <= 4 ps -0.004 V; gear <= 8 ps +0.146 V), and M2's read 0.60 V at
+    ff_cold (`sim tx_comp ff_cold`), with its S/D-body junction 0.79 V forward; the
+    large-level run stopped at pump clock edges or at quiet instants at most corners,
+    whatever the integration (trapezoidal or gear, 2 to 8 ps), the tolerances
+    (abstol 1e-13 to 1e-8, cshunt, rshunt, itl4 = 100), the linear solver (KLU) or the
+    clock's edges; the trouble node named was a pump driver node or a source branch,
+    and with the pump replaced by a fixed bias the run still stopped, so the pump was
+    not the cause. Cause, found on M2 alone with its Rb and the two well diodes at
+    ff_cold (design run): the operating point put the p-well at 0.68 V with 39 uA in
+    Rb that no device supplies (KCL not met); the same netlist with 0 V probes in
+    series, or without either diode, solves it to 1 uV. The kit's well diodes carry
+    rs = 900e-12 scaled by the instance area, a few picoohms: about 4e11 S in the
+    matrix, which wrecks the linear solution near the deep n-wells. Fix: the project's
+    copies of the two diodes, generated by tools/well_diodes.py into
+    models/well_diodes.spice, every parameter the kit's but rs = 0. With them the same
+    M2 deck solves right, tx_comp runs at all five corners with the trapezoidal rule
+    at 4 ps and no rejected step (37,554 time points for 150 ns), and the p-wells'
+    means read 0.007-0.010 V (the sign-off run's m1_body_mean_v and m2_body_mean_v). The attempts before the cause was found (the tolerances, solver and
+    clock above; series resistance on the bench's sources, which let the run finish)
+    are not kept.
