@@ -39,6 +39,13 @@ Xdut p1 p2 p3 tx en clk rst_n t0 t1 t2 ready vdd vddd 0 tektrs_top rsub={rsub_es
 
 .ic v(xdut.vdnw)=3.3 v(xdut.xrf.dnw1)=3.3 v(xdut.xrf.dnw2)=3.3
 
+* only the nodes that the figures use
+.save v(emf) v(p1) v(p2) v(p3) v(xdut.xrf.xcore.xsw1.g) v(xdut.xrf.xcore.xsw2.g)
+.save v(xdut.xrf.bw1) v(xdut.xrf.bw2) v(xdut.xrf.dnw1) v(xdut.xrf.dnw2) v(xdut.xrf.sub)
+.save v(xdut.vdnw) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.f1a) v(xdut.xpump.f1b)
+.save v(xdut.xpump.f2a) v(xdut.xpump.f2b) v(xdut.xpump.h1a) v(xdut.xpump.h1b)
+.save v(xdut.xpump.h2a) v(xdut.xpump.h2b)
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,7 +6,7 @@ tx_sp: Tx S-parameters of tektrs, rf and drivers, TX = 1, VDNW held at 3.3 V
 * Prints: il_db (-dB|S21| at 2.45 GHz), iso13_db (-dB|S31|, band minimum), s11_db and
 * s22_db (band maxima), each the worst over rsub and code; the operating point in Tx
 * and in Rx (the design review, R9); il_db_ground (Tx loss with the substrate tied
-* straight to vss, code 0).
+* straight to vss, code 0) and il_sub_db, il_db less il_db_ground.
 .include ../ip/tektrs_rf.spice
 .include ../ip/tektrs_drv.spice
 
@@ -94,5 +94,9 @@ reset
 sp lin 11 2.40e9 2.50e9
 let ilg = -db(s_2_1[5])
 echo "il_db_ground = $&ilg"
+* what the substrate adds to the Tx loss: the worst over rsub and code less the loss
+* with the substrate on vss (the project's row tx_il_substrate)
+let ilsub = ilw - ilg
+echo "il_sub_db = $&ilsub"
 .endc
 .end

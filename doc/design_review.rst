@@ -37,9 +37,14 @@ project's review table (Design review table, in ``docs/``).
        tektrs_rf joins it to vss through rsub. tx_sp and rx_trim sweep rsub over 20, 65,
        200, 650, 2000 and 6500 ohm and judge each row at its worst value; tx_comp and
        pump run at the 200 ohm estimate (the pump's figures move by under 3 mV over the
-       range). At tt the substrate adds about 0.015 dB to the Tx loss (il_db against
-       il_db_ground, the same circuit with sub on vss, printed by tx_sp). The drawn core
-       (second issue) keeps the port and is judged over the same range.
+       range). The case stands as the project's row tx_il_substrate: the Tx loss that
+       the substrate adds (tx_sp's il_sub_db, the worst over rsub and codes less the loss
+       with sub on vss), at most 0.15 dB, the architecture's budget for off branches,
+       bias networks and substrate together. Sign-off run: 0.014-0.015 dB at every
+       corner, largest near rsub = 65 ohm; the substrate is held near ground by the
+       grounded n+ diffusions in it (the trim switches' sources), so little of the
+       wire and well current is lost in rsub. The drawn core (second issue) keeps the
+       port and is judged over the same range.
    * - 4
      - A signed model error passes however optimistic the model is.
      - Yes: the plan did not define the figure as an absolute difference.

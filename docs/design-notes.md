@@ -201,3 +201,17 @@ M1's Vgd, 1.90 V at ff_hot; the gate-on level (0.9 x VDD) sets most of it.
     means read 0.007-0.010 V (the sign-off run's m1_body_mean_v and m2_body_mean_v). The attempts before the cause was found (the tolerances, solver and
     clock above; series resistance on the bench's sources, which let the run finish)
     are not kept.
+
+## Open points
+
+- The well diodes have no series resistance (rs = 0; the kit's few picoohms were
+  none either). A transient that drives 18 dBm into P1 with the deep n-wells still
+  at 0 V (a version of tx_comp that starts the pump from EN with the sine on from
+  t = 0, design run at ss_cold) stopped at 0.22 ns with 'timestep too small' on M1's
+  p-well: the forward-biased well junctions have nothing to limit their current. The
+  design review's R3 run (Tx with the wells unbiased, third issue) needs the wells'
+  own resistance in the diodes' place; the drawn core's extraction gives its size.
+- The pump's dnw_ok falls at 3.32 V at ss (20 mV above the floor); the comparators'
+  offset is the mismatch rows' to judge (second issue).
+- The pump's greatest node is 5.32 V at ff (the stage-2 gate doublers), 0.18 V under
+  the 5 V devices' 5.5 V.

@@ -14,14 +14,28 @@ table (Second review of the plan: cases).
 | R3 | Tx allowed with the wells unbiased | Needs the controller's interlock (tx1 only with dnw_ok, combinationally) and a top transient from EN rising, with EN low and with the clock stopped | Open: third issue (pending list). What exists now: the pump gives dnw_ok and the top's READY pin carries it; with EN low the pump holds dnw_ok low (design run: READY 0.7 uV, falls 0.7 ns after EN) |
 | R5 | Gate oxide overstress at 18 dBm | tx_comp prints M1's and M2's greatest Vgs, Vgd and Vgb, the other terminal pairs, the S/D-body forward bias, the wells' reverse bias and the greatest pump node at every corner, as the project's own rows; omega Rg Cg from the node admittances (design notes) | omega Rg Cg >= 66 (M1 off; Rg with Rgd, 18 kOhm). With the gate at VDD, M1's Vgb read up to 2.01 V at tt and the gate alone would put 1.98 V on the oxide at ff: the gate-on level is now 0.9 x VDD (design notes, failure 15). Sign-off run: every device-voltage row met at every corner; the greatest 1.8 V device voltage is M1's Vgd, 1.90 V at ff_hot; S/D-body forward bias at most 0.30 V (ss_hot); wells at least 2.42 V reverse biased; pump nodes at most 4.99 V in the transient |
 | R7 | ctrl did not fit drv and top | The benches instantiate the top by its final pins | tektrs_top has `p1 p2 p3 tx en clk rst_n t0 t1 t2 ready vdd vddd vss` (rst_n from the second review, case 5); drv takes tx1 and tx2; tx_comp and pump instantiate the top by these pins and feed vddd apart from vdd |
-| R9 | Ports must sit at 0 V DC | tx_sp prints the operating point of both modes: vp1, vp2, vp3 and M1's Vgs in Tx and in Rx | P1, P2 and P3 at 0 V in both modes at every corner (under 1 uV; tens of uV at ff_hot from leakage at 85 C); M1's Vgs 0.9 x VDD in Tx (1.62 V at tt) and 0 V in Rx. The interface rules state the rule (AC-coupled PA and LNA) |
+| R9 | Ports must sit at 0 V DC | tx_sp prints the operating point of both modes: vp1, vp2, vp3 and M1's Vgs in Tx and in Rx | Sign-off run: P1, P2 and P3 at 0 V in both modes at every corner (printed to 1 uV); M1's Vgs 0.9 x VDD in Tx (1.62 V at tt, 1.46 V at ss, 1.79 V at ff) and 0 V in Rx (64 uV at ff_hot, leakage at 85 C). The interface rules state the rule (AC-coupled PA and LNA) |
 | R10 | Tx loss budget did not add up | ronw, the one-transistor run, prints Ron x W at every corner (rows m1_ron, m2_ron); tx_sp at ss_hot | Ron x W at the gate-on level 1238 ohm um at ss_hot (the plan's 0.9 kOhm um was 20% low): M1 320 um (3.87 ohm), M2 520 um (2.38 ohm). C2 centred between its Tx and Rx values (1.21 and 1.15 pF of MIM: 1.18 pF). Tx loss at ss_hot 0.99 dB (`signoff sim ... tx_sp --corner ss_hot`), inside 1.5 dB |
-| R11 | Rx loss of L1 and the trim span | rx_trim prints S33 at 2.45 GHz for all eight codes at every corner | Sign-off run: the least S33 falls inside the range at every corner, code 4 at the 200 ohm substrate estimate (S33 at codes 3 and 5 at least 1.7 dB worse; at ss_hot and ff_cold -36.0/-39.8/-29.1 and -30.7/-34.4/-32.2 dB at codes 3/4/5), and the Rx loss after trim is at most 1.13 dB (ss_hot); at tt S33 by code 0..7: -21.2 -23.8 -27.6 -34.0 -43.5 -31.8 -26.6 -23.4 dB. Trim units 5.8% of the pi's 1.3 pF, switched-cap Q 31 at ss_hot (design run) |
-| R12 | tx_comp would spend the pump's settling at the RF time step | The time points of tx_comp's large-level run against a version that starts the pump from EN and runs to 2.15 us at the same step, at ss_cold, with comp_db of both | See the R12 record below |
+| R11 | Rx loss of L1 and the trim span | rx_trim prints S33 at 2.45 GHz for all eight codes at every corner | Sign-off run: the least S33 falls inside the range at every corner, code 4 at the 200 ohm substrate estimate (S33 at codes 3 and 5 at least 2.2 dB worse; at ss_hot and ff_cold -36.0/-39.8/-29.1 and -30.7/-34.4/-32.2 dB at codes 3/4/5), and the Rx loss after trim is at most 1.13 dB (ss_hot); at tt S33 by code 0..7: -21.2 -23.8 -27.6 -34.0 -43.5 -31.8 -26.6 -23.4 dB. Trim units 5.8% of the pi's 1.3 pF, switched-cap Q 31 at ss_hot (design run) |
+| R12 | tx_comp would spend the pump's settling at the RF time step | The time points of tx_comp's large-level run against a version that starts the pump from EN and runs to 2.15 us at the same step, at ss_cold, with comp_db of both | 37,554 against 538,157 time points a level, comp_db 0.0293 against 0.0294 dB: the bench keeps the .ic start (R12 record below) |
 | R4 | Rx to Tx: M1 conducts before M2 protects the LNA | Needs the controller's sequencing (tx2 first, then tx1) and a top transient with TX toggling at 18 dBm | Open: third issue (pending list) |
 | R6 | PA live while TX is low | Needs TX low with P1 swept to 18 dBm, power at P3 and M1's greatest Vds, and the datasheet's Rx-mode limit | Open: third issue (pending list) |
 | R8 | Well capacitance counted twice after drawing | Needs the drawn core: body tracking and tx_comp at tt on the schematic and on extracted netlists with DC-only well diodes | Open: second issue (pending list) |
 
 ## R12 record
 
-RECORD_R12
+Runs at ss_cold, the final circuit, both decks run by ngspice 45 the same way (one
+thread, outside signoff, so without its start-up file: their figures differ from the
+sign-off run's by under 0.001 dB of compression and 0.006 dB of gain):
+
+| Version | Pump | Sine | Run | Time points a level | Wall time, both levels | comp_db | M1 Vgb |
+|---|---|---|---|---|---|---|---|
+| tx_comp, as benched | DNW nodes at 3.3 V by .ic, pump running | from t = 0 | 150 ns, window 60-150 ns | 37,554 | 44 s | 0.0293 | 1.575 V |
+| settled first | discharged (.ic 0 V), EN rising at 20 ns | from 1.9 us | 2.15 us, window 2.06-2.15 us | 538,157 | 545 s | 0.0294 | 1.575 V |
+
+Both at the same step (at most 4 ps). The settled version costs 14.3 times the time
+points and 12.4 times the time for the same compression within 0.0001 dB and the same
+Vgb within 1 mV; its greatest pump node is higher (4.48 V against 4.19 V) because it
+includes the start-up, which the pump bench judges. A first settled version with the
+sine on from t = 0 stopped at 0.22 ns: 18 dBm into wells at 0 V forward-biases their
+junctions (the design review's R3 case; design notes, open points).
