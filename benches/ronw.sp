@@ -1,6 +1,7 @@
 ronw: on-resistance x width of the switch NMOS (nfet_01v8, L = 0.15 um) at the gate-on level
 * The switches' own finger: one device of 24 fingers of 4 um (W = 96 um), gate at
-* 0.9 x {vdd} (the switches' gate-on level: Rg and Rgd divide the driver's VDD), body and source at 0, 1 mA into the drain (VDS about 8 mV: deep triode).
+* 0.9 x {vdd} (the switches' gate-on level: Rg and Rgd divide the driver's VDD), body
+* and source at 0, 1 mA into the drain (VDS about 8 mV: deep triode).
 * Ron x W sizes M1 (W = 320 um) and M2 (W = 520 um), the architecture, Budgets:
 * Ron1 <= 4 ohm and Ron2 <= 2.5 ohm at ss_hot.
 * Junctions as in the switches: 25 strips of 0.29 um x 4 um, drain on the 12 inner

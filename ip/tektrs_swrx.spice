@@ -33,7 +33,7 @@ xrd vdnw dnw sub sky130_fd_pr__res_high_po w=0.35 l=19.2
 * level to 0.9 x VDD, ratiometric over the corners since both resistors are the same
 * poly. At 1.98 V (ff) a gate at VDD alone would put 1.98 V across the oxide before any
 * swing; at 0.9 x VDD M2's greatest Vgs, Vgd and Vgb at 18 dBm stay under 1.98 V (tx_comp).
-* Costs 9 uA from the driver in Tx and about 16% of Ron (the ronw bench runs at this
-* level); Rg || Rgd = 18 kOhm keeps omega R Cg >= 30.
+* Costs 9 uA from the driver in Tx and 11% (tt) to 14% (ss_hot) of Ron (the ronw
+* bench runs at this level); Rg || Rgd = 18 kOhm keeps omega R Cg >= 30.
 xrgd g vss sub sky130_fd_pr__res_high_po w=0.35 l=192.6
 .ends tektrs_swrx

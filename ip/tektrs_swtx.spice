@@ -13,8 +13,7 @@
 * M1: 80 fingers of 4 um, L = 0.15 um, W = 320 um. A one-transistor run (the ronw
 * bench) gives Ron x W = 1238 ohm um at ss_hot at the gate-on level 0.9 x VDD (below),
 * so Ron1 = 3.87 ohm at ss_hot and 2.65 ohm at tt (the architecture, Budgets: <= 4 ohm
-* at ss_hot). 4 um fingers sit
-* mid-bin and keep the poly gate resistance per finger low.
+* at ss_hot). 4 um fingers sit mid-bin and keep the poly gate resistance per finger low.
 * Junctions: 81 diffusion strips of 0.29 um x 4 um (even nf: a on the 40 inner strips,
 * b on the 41 others with both ends); ps and pd are whole strip perimeters, gate edges
 * included, as Magic extracts them.
@@ -38,7 +37,7 @@ xrd vdnw dnw sub sky130_fd_pr__res_high_po w=0.35 l=19.2
 * level to 0.9 x VDD, ratiometric over the corners since both resistors are the same
 * poly. At 1.98 V (ff) a gate at VDD alone would put 1.98 V across the oxide before any
 * swing; at 0.9 x VDD M1's greatest Vgs, Vgd and Vgb at 18 dBm stay under 1.98 V (tx_comp).
-* Costs 9 uA from the driver in Tx and about 16% of Ron (the ronw bench runs at this
-* level); Rg || Rgd = 18 kOhm keeps omega R Cg >= 30.
+* Costs 9 uA from the driver in Tx and 11% (tt) to 14% (ss_hot) of Ron (the ronw
+* bench runs at this level); Rg || Rgd = 18 kOhm keeps omega R Cg >= 30.
 xrgd g vss sub sky130_fd_pr__res_high_po w=0.35 l=192.6
 .ends tektrs_swtx

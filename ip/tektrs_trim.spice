@@ -29,7 +29,7 @@
 * shorts P3.
 .subckt tektrs_trim a t0 t1 t2 sub vss
 * C3 fixed, 16.0 x 16.0 um (0.52 pF): with M2's off capacitance, the wire load at P3
-* and the trim, the least |S33| at 2.45 GHz falls between codes 3 and 4 at tt. With
+* and the trim, the least |S33| at 2.45 GHz falls at code 4 at every corner (rx_trim). With
 * L1's loss (Q = 10) the best S33 comes at about 1.1 pF at P3, not at the lossless
 * 1.3 pF, so the trim is centred on what the trim procedure picks.
 xc3 a vss sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
