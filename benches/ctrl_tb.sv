@@ -10,15 +10,16 @@
 // Rules checked (each check counted in checks_n, each miss in ctrl_fail_n):
 //  R3      tx1 never high while dnw_ok is low (falls within TOL); tx1 implies tx2
 //  R4      tx1 rises only after tx2 has been high 3 tau2; tx2 falls only after tx1 has
-//          been low 3 tau2; with steady inputs each gap is GAP (80 ns)
+//          been low 3 tau2; with steady inputs tx2 leads tx1 by ENTRY_MIN-ENTRY_MAX
+//          (80-120 ns) on entry and follows it by GAP (80 ns) on exit
 //  case 1  READY falls within TOL of TX; if tx1 was high, tx1 and tx2 hold PA_OFF
 //          (120 ns) after TX falls and tx1 falls within 160 ns, tx2 GAP after it
 //  case 2  READY rises only with TX, dnw_ok, tx1 and tx2 high, tx1 and dnw_ok high for
 //          3 tau1, and both gates within 5% of on; READY falls within TOL of any of
 //          TX, dnw_ok, tx1
 //  case 5  rst_n low gives tx1, tx2, pump_en, READY low within TOL, and holds them
-//  timing  with steady inputs: TX to tx2 40-80 ns, to tx1 120-160 ns, to READY
-//          160-200 ns; both gates at 97% (S21 settled) 200 ns after TX
+//  timing  with steady inputs: TX to tx2 within TOL (gates), to tx1 80-120 ns, to
+//          READY 120-160 ns; both gates at 97% (S21 settled) when READY is due
 //  misc    pump_en = en out of reset; no unknown output out of reset; Rx (both low)
 //          once TX has been low 240 ns
 // Scenarios: start-up from EN; TX at eight phases of the clock; dnw_ok lost in Tx,
@@ -33,6 +34,8 @@ module ctrl_tb;
   localparam real TAU1    = 9.6;
   localparam real TAU2    = 15.1;
   localparam real GAP     = 80.0;
+  localparam real ENTRY_MIN = 80.0;
+  localparam real ENTRY_MAX = 120.0;
   localparam real PA_OFF  = 120.0;
   localparam real T_UP    = 600.0;
   localparam real T_FALL  = 5.0;
@@ -108,10 +111,14 @@ module ctrl_tb;
     check(dnw_ok === 1'b1, "R3: tx1 rose without dnw_ok");
     check(tx2 === 1'b1 && $realtime - t_tx2_r >= 3.0 * TAU2,
           "R4: tx1 rose before tx2 had been high 3 tau2");
-    // a rise that is not M1's return with dnw_ok must come GAP after tx2
-    if ($realtime - t_ok_r > TOL && steady(4.0 * T))
-      check($realtime - t_tx2_r > GAP - TOL && $realtime - t_tx2_r < GAP + TOL,
-            $sformatf("R4: tx2 to tx1 %0.1f ns, stated %0.0f", $realtime - t_tx2_r, GAP));
+    // a rise that is not M1's return with dnw_ok, on an entry whose tx2 rose with TX
+    // (not one that found tx2 still held by an exit), must come ENTRY_MIN-ENTRY_MAX
+    // after tx2
+    if ($realtime - t_ok_r > TOL && steady(4.0 * T) && t_tx_f < t_tx_r
+        && t_tx2_r - t_tx_r >= 0.0 && t_tx2_r - t_tx_r < TOL)
+      check($realtime - t_tx2_r > ENTRY_MIN - TOL && $realtime - t_tx2_r < ENTRY_MAX + TOL,
+            $sformatf("R4: tx2 to tx1 %0.1f ns, stated %0.0f-%0.0f", $realtime - t_tx2_r,
+                      ENTRY_MIN, ENTRY_MAX));
     t_tx1_r = $realtime;
   end
 
@@ -126,7 +133,9 @@ module ctrl_tb;
     if (rst_n) begin
       check(tx1 === 1'b0 && $realtime - t_tx1_f >= 3.0 * TAU2,
             "R4: tx2 fell before tx1 had been low 3 tau2");
-      if (tx1_fall_seq && t_tx1_f > t_tx2_r && steady(4.0 * T))
+      // the stated gap, where TX has been low since before tx1 fell (else tx2 follows TX)
+      if (tx1_fall_seq && t_tx1_f > t_tx2_r && steady(4.0 * T)
+          && t_tx_f > t_tx_r && t_tx_f < t_tx1_f)
         check($realtime - t_tx1_f > GAP - TOL && $realtime - t_tx1_f < GAP + TOL,
               $sformatf("R4: tx1 to tx2 on exit %0.1f ns, stated %0.0f",
                         $realtime - t_tx1_f, GAP));
@@ -199,17 +208,20 @@ module ctrl_tb;
     real tr;
     bit from_rx;
     tr = $realtime;
-    from_rx = (tx1 === 1'b0 && tx2 === 1'b0 && $realtime - t_tx2_f > 2.0 * T);
+    // tx2 follows TX through gates, so it may already have risen in this time step
+    from_rx = (tx1 === 1'b0 && (t_tx2_f > t_tx2_r || t_tx2_r == tr)
+               && $realtime - t_tx2_f > 2.0 * T);
     if (from_rx && steady(8.0 * T)) begin
-      #(200.0 + TOL);
-      if (tx && t_tx_f < tr && steady(200.0 + TOL)) begin
-        check(t_tx2_r - tr > 40.0 - TOL && t_tx2_r - tr < 80.0 + TOL,
-              $sformatf("timing: TX to tx2 %0.1f ns, stated 40-80", t_tx2_r - tr));
-        check(t_tx1_r - tr > 120.0 - TOL && t_tx1_r - tr < 160.0 + TOL,
-              $sformatf("timing: TX to tx1 %0.1f ns, stated 120-160", t_tx1_r - tr));
-        check(ready === 1'b1, "timing: READY low 200 ns after TX rose");
+      #(160.0 + TOL);
+      if (tx && t_tx_f < tr && steady(160.0 + TOL)) begin
+        check(t_tx2_r - tr >= 0.0 && t_tx2_r - tr < TOL,
+              $sformatf("timing: TX to tx2 %0.1f ns, stated under %0.0f (gates)",
+                        t_tx2_r - tr, TOL));
+        check(t_tx1_r - tr > 80.0 - TOL && t_tx1_r - tr < 120.0 + TOL,
+              $sformatf("timing: TX to tx1 %0.1f ns, stated 80-120", t_tx1_r - tr));
+        check(ready === 1'b1, "timing: READY low 160 ns after TX rose");
         check(g1 >= 0.97 && g2 >= 0.97,
-              $sformatf("timing: gates %0.3f %0.3f 200 ns after TX (S21 settled)", g1, g2));
+              $sformatf("timing: gates %0.3f %0.3f 160 ns after TX (S21 settled)", g1, g2));
       end
     end
   end

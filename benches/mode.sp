@@ -4,25 +4,27 @@ tektrs mode: mode changes of the whole top from EN, with a PA that obeys READY
 * of 50 ohm source resistance (the plan's review, R3, R4, R6; the second review,
 * case 1). The PA drives 18 dBm of available power (EMF 5.02 V peak) only while READY
 * is high, and stops within the PA-off time after READY falls: its envelope follows
-* READY through 4 ns (under 1% in 20 ns). While TX is low it may also drive at the
+* READY through 1 ns (under 0.2% in 6 ns). While TX is low it may also drive at the
 * datasheet's Rx-mode limit (prx_dbm).
 *
 * The sequence (TX is high from the start, so that EN rising is Tx's start-up):
-*   50 ns    EN rises; the pump starts from 0 V; READY rises (R3: M1 waits for dnw_ok)
-*   1.6 us   TX falls: Tx to Rx with the PA live (case 1)
-*   1.96 us  the PA at the Rx-mode limit, through
-*   2.0 us   TX rises: Rx to Tx with the PA live at that level (R4, R6), until 60 ns
+*   50 ns    EN rises; the pump starts from 0 V; READY rises (R3: M1 waits for dnw_ok;
+*            about 1.1 us at ss_cold, where the pump is slowest)
+*   1.4 us   TX falls: Tx to Rx with the PA live (case 1); both switches are off 240 ns
+*            later at the most (the controller's exit)
+*   1.72 us  the PA at the Rx-mode limit, through
+*   1.75 us  TX rises: Rx to Tx with the PA live at that level (R4, R6), until 50 ns
 *            after READY
-*   2.4 us   EN falls while TX is high (R3); EN rises again at 2.6 us
-*   3.0 us   the clock stops while TX is high (R3) and stays stopped. VDNW then falls
+*   2.2 us   EN falls while TX is high (R3); EN rises again at 2.4 us
+*   2.8 us   the clock stops while TX is high (R3) and stays stopped. VDNW then falls
 *            by its load alone, in microseconds; the bench loads it with 68 kOhm more
 *            (a leaky well, 50 uA at 3.4 V) so that dnw_ok falls within tens of ns.
 *            The rest of the circuit is as built.
-* The 18 dBm PA is on only around each change (the wells' start needs no RF): from 60
-* to 90 ns after each rise of READY, from 20 ns before TX's fall and EN's fall until
+* The 18 dBm PA is on only around each change (the wells' start needs no RF): from 50
+* to 70 ns after each rise of READY, from 20 ns before TX's fall and EN's fall until
 * READY falls, and from 20 ns before the clock stops until READY falls.
-* The time step is the truncation error's (at most 2 ns; small on the RF): rx_pa's runs
-* show such a step within 5 mV of a 5 ps step on M1's figures.
+* The time step: the truncation error's, at most 2 ns, and about 23 points a period in
+* the RF windows (the sensor below).
 *
 * Prints (ns from the edge that starts the change; V the greatest over the window):
 *   t_en_ready_ns   EN rising to READY rising, from a discharged pump
@@ -60,12 +62,20 @@ tektrs mode: mode changes of the whole top from EN, with a PA that obeys READY
 .param arx = {2 * sqrt(100 * pow(10, (prx_dbm - 30) / 10))}
 * the sequence
 .param t_en = 50n
-.param t_txf = 1.6u
-.param t_txr = 2.0u
-.param t_enf = 2.4u
-.param t_enr = 2.6u
-.param t_cs = 3.0u
-.param t_stop = 3.6u
+.param t_txf = 1.4u
+.param t_txr = 1.75u
+.param t_enf = 2.2u
+.param t_enr = 2.4u
+.param t_cs = 2.8u
+.param t_stop = 3.05u
+* the same times as vectors of the control section
+.csparam t_en = {t_en}
+.csparam t_txf = {t_txf}
+.csparam t_txr = {t_txr}
+.csparam t_enf = {t_enf}
+.csparam t_enr = {t_enr}
+.csparam t_cs = {t_cs}
+.csparam t_stop = {t_stop}
 
 Vdd   vdd   0 {vdd}
 Vddd  vddd  0 {vdd}
@@ -82,31 +92,46 @@ Vt1   t1    0 {vdd}
 Vt2   t2    0 0
 
 * --- the PA: EMF = (a18 env18 + arx envrx) sin(2 pi f0 t), 50 ohm -------------------
-* rdy: READY as 0..1; osx: READY through 30 ns (0.86 at 60 ns after a rise, 0.95 at
-* 90 ns). The 18 dBm request: from 60 to 90 ns after each rise of READY, or a window
+* rdy: READY as 0..1; osx: READY through 30 ns (0.81 at 50 ns after a rise, 0.90 at
+* 70 ns). The 18 dBm request: from 50 to 70 ns after each rise of READY, or a window
 * (q18w). The Rx-level request while TX is low (qrx), and on through the Rx-to-Tx change
-* until 60 ns after READY: S21's settling is read at that one level, so that it shows
+* until 50 ns after READY: S21's settling is read at that one level, so that it shows
 * the switch and not a change of level; the 18 dBm burst follows it. Each envelope
-* through 4 ns (4 kOhm, 1 pF).
+* through 1 ns (1 kOhm, 1 pF): 2.5 periods, and off (under 0.2%) 6 ns after its
+* request ends.
 Brdy  rdy   0 V = 0.5 * (1 + tanh((v(ready) - 0.5 * {vdd}) / 0.03))
 Rosx  rdy   osx 30k
 Cosx  osx   0   1p
-Bs1   s1    0 V = v(rdy) * 0.5 * (1 + tanh((v(osx) - 0.86) / 0.01))
-Bs2   s2    0 V = 0.5 * (1 + tanh((v(osx) - 0.95) / 0.01))
+Bs1   s1    0 V = v(rdy) * 0.5 * (1 + tanh((v(osx) - 0.81) / 0.01))
+Bs2   s2    0 V = 0.5 * (1 + tanh((v(osx) - 0.90) / 0.01))
 Vq18  q18w  0 pwl(0 0 {t_txf-20n} 0 {t_txf-19n} 1 {t_txf+40n} 1 {t_txf+41n} 0
 + {t_enf-20n} 0 {t_enf-19n} 1 {t_enf+40n} 1 {t_enf+41n} 0
 + {t_cs-20n} 0 {t_cs-19n} 1)
-Vqrx  qrx   0 pwl(0 0 {t_txr-40n} 0 {t_txr-39n} 1 {t_enf-100n} 1 {t_enf-99n} 0)
+Vqrx  qrx   0 pwl(0 0 {t_txr-30n} 0 {t_txr-29n} 1 {t_enf-100n} 1 {t_enf-99n} 0)
 Bg18  g18   0 V = v(rdy) * (1 - (1 - v(q18w)) * (1 - v(s1) * (1 - v(s2))))
 Bgrx  grx   0 V = v(qrx) * (1 - v(s1))
-Re18  g18   e18 4k
+Re18  g18   e18 1k
 Ce18  e18   0   1p
-Rerx  grx   erx 4k
+Rerx  grx   erx 1k
 Cerx  erx   0   1p
 * below 0.2% the envelope is taken as off, so the step widens between the windows
 Benv  env   0 V = {a18} * max(v(e18) - 2m, 0) + {arx} * max(v(erx) - 2m, 0)
 Bpa   emf   0 V = v(env) * sin(2 * pi * {f0} * time)
 Rs    emf   p1 50
+* The time step. The truncation error alone gives about 8 points a period of 2.45 GHz,
+* too few to read a peak (up to 8% low). A sensor, a current at 3 f0 into 100 ohm and
+* 1 pF while either PA envelope is on, holds the step near 23 points a period in the
+* RF windows (a peak read within about 1%; a test deck of a sine into 50 ohm and 1 pF:
+* 0.3% low), and is off between them, where the pump's edges set the step. It loads
+* nothing. (Into 1 pF alone, its charge drifted at the coarse step it started from and
+* it never took hold; 100 ohm keeps its node on the current.)
+Bsen  0     sen I = 10m * min(1, max(0, 500 * (v(e18) + v(erx) - 2m))) * cos(2 * pi * 3 * {f0} * time)
+Csen  sen   0   1p
+Rsen  sen   0   100
+* Device bypass: a device whose terminal voltages have not moved keeps its last
+* evaluation (the controller's cells between clock edges). A design run of the first
+* microsecond at tt: 20% faster, V(P2)'s peak in the first 18 dBm window within 0.03%.
+.option bypass=1
 Rl2   p2    0  50
 Rl3   p3    0  50
 
@@ -133,36 +158,42 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 option klu
-tran 5p 3.6u 0 2n
+tran 5p $&t_stop 0 2n
 let vh = 0.5 * v(vdd)[0]
 meas tran tr1p when v(ready)=vh rise=1 >> meas.log
-meas tran tf1p when v(ready)=vh fall=1 td=1.5u >> meas.log
-meas tran tr2p when v(ready)=vh rise=1 td=2.0u >> meas.log
-meas tran tf2p when v(ready)=vh fall=1 td=2.3u >> meas.log
-meas tran tr3p when v(ready)=vh rise=1 td=2.6u >> meas.log
-meas tran tf3p when v(ready)=vh fall=1 td=3.0u >> meas.log
-meas tran tg1e when v(xdut.g1)=vh fall=1 td=2.4u >> meas.log
-meas tran tg1c when v(xdut.g1)=vh fall=1 td=3.0u >> meas.log
-meas tran toke when v(xdut.dnw_ok)=vh fall=1 td=2.4u >> meas.log
-meas tran tokc when v(xdut.dnw_ok)=vh fall=1 td=3.0u >> meas.log
+let d1 = t_txf - 100n
+let d2 = t_txr
+let d3 = t_enf - 100n
+let d4 = t_enr
+let d5 = t_cs
+let d6 = t_enf
+meas tran tf1p when v(ready)=vh fall=1 td=$&d1 >> meas.log
+meas tran tr2p when v(ready)=vh rise=1 td=$&d2 >> meas.log
+meas tran tf2p when v(ready)=vh fall=1 td=$&d3 >> meas.log
+meas tran tr3p when v(ready)=vh rise=1 td=$&d4 >> meas.log
+meas tran tf3p when v(ready)=vh fall=1 td=$&d5 >> meas.log
+meas tran tg1e when v(xdut.g1)=vh fall=1 td=$&d6 >> meas.log
+meas tran tg1c when v(xdut.g1)=vh fall=1 td=$&d5 >> meas.log
+meas tran toke when v(xdut.dnw_ok)=vh fall=1 td=$&d6 >> meas.log
+meas tran tokc when v(xdut.dnw_ok)=vh fall=1 td=$&d5 >> meas.log
 * the sequence holds only if each READY edge falls where the next change expects it
-if tr1p > 1.5u
+if tr1p > t_txf - 100n
   echo "mode: READY rose at $&tr1p s, within 100 ns of TX's fall" >> meas.log
   quit 1
 end
-if tr2p > 2.3u
-  echo "mode: READY rose at $&tr2p s after TX at 2.0 us, too near EN's fall" >> meas.log
+if tr2p > t_enf - 100n
+  echo "mode: READY rose at $&tr2p s after TX's rise, within 100 ns of EN's fall" >> meas.log
   quit 1
 end
-if tr3p > 2.95u
-  echo "mode: READY rose at $&tr3p s after EN at 2.6 us, too near the clock stop" >> meas.log
+if tr3p > t_cs - 100n
+  echo "mode: READY rose at $&tr3p s after EN's rise, within 100 ns of the clock stop" >> meas.log
   quit 1
 end
-let t_en_ready_ns = (tr1p - 50n) * 1e9
-let t_tx_ready_ns = (tr2p - 2.0u) * 1e9
-let t_ready_fall_ns = (tf1p - 1.6u) * 1e9
-let t_en_off_ns = (tg1e - 2.4u) * 1e9
-let t_cs_off_ns = (tg1c - 3.0u) * 1e9
+let t_en_ready_ns = (tr1p - t_en) * 1e9
+let t_tx_ready_ns = (tr2p - t_txr) * 1e9
+let t_ready_fall_ns = (tf1p - t_txf) * 1e9
+let t_en_off_ns = (tg1e - t_enf) * 1e9
+let t_cs_off_ns = (tg1c - t_cs) * 1e9
 echo "t_en_ready_ns = $&t_en_ready_ns"
 echo "t_tx_ready_ns = $&t_tx_ready_ns"
 echo "t_ready_fall_ns = $&t_ready_fall_ns"
@@ -175,7 +206,7 @@ let ok_off_c = (tg1c - tokc) * 1e9
 echo "t_ok_m1off_ns = $&ok_off_e"
 echo "t_ok_m1off_ns = $&ok_off_c"
 * for the post script (S21's settling): TX's rise and READY's
-echo "tx_rise 2.0e-6" > mode_times.txt
+echo "tx_rise $&t_txr" > mode_times.txt
 echo "ready_rise $&tr2p" >> mode_times.txt
 wrdata mode_rxtx.txt v(emf) v(p2)
 
@@ -231,17 +262,17 @@ let wa = vector(7)
 let wb = vector(7)
 let wa[0] = tr1p - 20n
 let wb[0] = tr1p + 100n
-let wa[1] = 1.6u - 20n
-let wb[1] = 1.9u
-let wa[2] = 1.97u
-let wb[2] = 2.0u
-let wa[3] = 2.0u
+let wa[1] = t_txf - 20n
+let wb[1] = t_txr - 30n
+let wa[2] = t_txr - 30n
+let wb[2] = t_txr
+let wa[3] = t_txr
 let wb[3] = tr2p + 100n
-let wa[4] = 2.4u - 20n
-let wb[4] = 2.6u
+let wa[4] = t_enf - 20n
+let wb[4] = t_enr
 let wa[5] = tr3p - 20n
 let wb[5] = tr3p + 100n
-let wa[6] = 3.0u - 20n
+let wa[6] = t_cs - 20n
 let wb[6] = tf3p + 30n
 let k = 0
 while k < 7
@@ -260,8 +291,10 @@ end
 
 * --- P3: steady Rx at the Rx-mode limit, and the change to Tx (R4) ------------------
 let p3a = abs(v(p3))
-meas tran p3rx max p3a from=1.98u to=2.0u >> meas.log
-meas tran p3rt max p3a from=2.0u to=$&tr2p >> meas.log
+let a = t_txr - 20n
+let b = t_txr
+meas tran p3rx max p3a from=$&a to=$&b >> meas.log
+meas tran p3rt max p3a from=$&b to=$&tr2p >> meas.log
 let p3ratio = p3rt / p3rx
 echo "p3_rx_v = $&p3rx"
 echo "p3_rxtx_v = $&p3rt"

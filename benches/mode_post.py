@@ -6,12 +6,17 @@ wr_singlescale and wr_vecnames: time, v(emf), v(p2)) and mode_times.txt (lines
 'tx_rise T' and 'ready_rise T', in seconds). Through the Rx-to-Tx change the PA drives
 P1 all the time, so the ratio of the
 antenna's swing to the PA's EMF, period by period, is S21 / 2. The deck holds the PA
-at the Rx-mode limit from TX's rise until 60 ns after READY, so the ratio shows the
+at the Rx-mode limit from TX's rise until 50 ns after READY, so the ratio shows the
 switch settling at one level.
 
-    s21 ratio  each whole period of 2.45 GHz from TX's rise to 60 ns after READY's:
-               the greatest |V(P2)| over the greatest |EMF| of that period
-    final      the mean ratio over the periods from 40 to 60 ns after READY
+    s21 ratio  each whole period of 2.45 GHz from TX's rise to 45 ns after READY's:
+               the magnitude of V(P2)'s 2.45 GHz component over the EMF's, each the
+               integral over the period of the wave times exp(-j w t) on the
+               simulator's own points (trapezoids). Both waves share the same points,
+               so the error of the integration falls out of the ratio; a peak read
+               from the points instead is off by up to 0.1 dB at 20 points a period,
+               the whole settling band (the first cut read peaks and never settled)
+    final      the mean ratio over the periods from 25 to 45 ns after READY
     settled    the start of the first period after which every ratio stays within
                0.1 dB of the final one
 
@@ -34,7 +39,7 @@ from tektrs.ngspice import read_wrdata                              # noqa: E402
 
 F0 = 2.45e9
 TOL_DB = 0.1                     # the settling band
-FINAL = (40e-9, 60e-9)           # after READY: the settled reference
+FINAL = (25e-9, 45e-9)           # after READY: the settled reference (the Rx level ends at 50 ns)
 
 
 def times(path):
@@ -54,23 +59,32 @@ def times(path):
     return found["tx_rise"], found["ready_rise"]
 
 
+def fundamental(t, v, a, b):
+    """The complex 2.45 GHz component of v over [a, b) (one period), by trapezoids."""
+    w = 2 * math.pi * F0
+    return np.trapezoid(v * np.exp(-1j * w * t), t) * 2 * F0
+
+
 def ratios(t, emf, out, start, stop):
-    """(period starts, |out| peak over |emf| peak) for each whole period in [start, stop)."""
+    """(period starts, |out| over |emf| at 2.45 GHz) for each whole period in [start, stop)."""
     period = 1.0 / F0
     n = int((stop - start) / period)
     if n < 40:
         raise MeasurementError(f"only {n} periods between {start:.4g} and {stop:.4g} s")
     starts = start + period * np.arange(n)
-    index = np.searchsorted(t, np.append(starts, starts[-1] + period))
     r = np.empty(n)
     for k in range(n):
-        a, b = index[k], index[k + 1]
-        if b - a < 4:
-            raise MeasurementError(f"a period at {starts[k]:.4g} s holds {b - a} points: too few to read its peak")
-        pe = np.max(np.abs(emf[a:b]))
-        if not pe > 0:
-            raise MeasurementError(f"the PA's EMF is zero in the period at {starts[k]:.4g} s")
-        r[k] = np.max(np.abs(out[a:b])) / pe
+        a, b = starts[k], starts[k] + period
+        i, j = np.searchsorted(t, [a, b])
+        if j - i < 8:
+            raise MeasurementError(f"a period at {a:.4g} s holds {j - i} points: too few to integrate")
+        # the period's ends by linear interpolation, then the points inside
+        tt = np.concatenate(([a], t[i:j], [b]))
+        pe = fundamental(tt, np.interp(tt, t, emf), a, b)
+        po = fundamental(tt, np.interp(tt, t, out), a, b)
+        if not abs(pe) > 0:
+            raise MeasurementError(f"the PA's EMF is zero in the period at {a:.4g} s")
+        r[k] = abs(po) / abs(pe)
     return starts, r
 
 

@@ -11,12 +11,16 @@
 // ss_hot (design run, TX step into drv and rf, 63% of the final gate level):
 // tau2 = 15.1 ns (M2), tau1 = 9.6 ns (M1); M2's gate is at 98.7% 80 ns after the
 // step, M1's at 97.0% 40 ns after it.
-//  - Rx to Tx (first review, R4): tx2 rises on the second clock edge after TX rises
-//    (40-80 ns: one synchroniser flop, then the state register), tx1 GAP_CYC = 2
-//    cycles (80 ns >= 3 tau2 = 45 ns) later: TX to tx1 120-160 ns, leaving 40 ns
-//    (4 tau1) of the architecture's 200 ns for M1's gate to settle S21.
+//  - Rx to Tx (first review, R4): tx2 follows TX at once, through gates (tx & the
+//    released reset), and the state register takes it over on the second clock edge
+//    after TX rises (40-80 ns: one synchroniser flop, then the state register); tx1
+//    rises ENTRY_CYC = 1 cycle later: TX to tx1 80-120 ns, so tx2 leads tx1 by
+//    80-120 ns (>= 3 tau2 = 45 ns), and M1's gate has 80 ns (8 tau1) of the
+//    architecture's 200 ns to settle S21. (First cut: tx2 from the state register
+//    only, tx1 two cycles later, TX to READY 160-200 ns: 200.7 ns in the mode bench at
+//    the worst clock phase, over the 200 ns; design notes, the controller.)
 //  - READY (second review, case 2): READY = tx & dnw_ok & settled. settled rises
-//    SETTLE_CYC = 1 cycle (40 ns) after tx1 rises (TX to READY 160-200 ns). It and its
+//    SETTLE_CYC = 1 cycle (40 ns) after tx1 rises (TX to READY 120-160 ns). It and its
 //    timer clear asynchronously while dnw_ok is low and restart only once the
 //    synchronised dnw_ok is back (two flops), so after a start-up or a loss READY
 //    rises 80-120 ns after dnw_ok, and M1 turns on with dnw_ok.
@@ -30,7 +34,8 @@
 //    synchroniser (asserted asynchronously, released on the second edge): tx1, tx2,
 //    pump_en and READY fall with it. pump_en = en while out of reset.
 module tektrs_ctrl #(
-    parameter int GAP_CYC    = 2,  // tx2 to tx1 on entry, tx1 to tx2 on exit: 80 ns
+    parameter int ENTRY_CYC  = 1,  // state register's tx2 to tx1 on entry: 40 ns
+    parameter int GAP_CYC    = 2,  // tx1 to tx2 on exit: 80 ns
     parameter int HOLD_CYC   = 2,  // Tx state held after TX is seen low: PA-off 120 ns
     parameter int SETTLE_CYC = 1   // tx1 to READY: 40 ns
 ) (
@@ -64,15 +69,26 @@ module tektrs_ctrl #(
     if (!rst_s) tx_m <= 1'b0;
     else        tx_m <= tx;
 
+  // TX high since the last clock edge: set on an edge with TX high, cleared at once
+  // when TX falls. An entry needs it with tx_m, so TX (and with it tx2) has been high
+  // for a whole cycle before ON2 and tx2 leads tx1 by more than 80 ns even when TX
+  // dips between edges (a TX seen high, then low, then high just before an edge would
+  // otherwise give 40 ns, under 3 tau2). It enters only the RX to ON2 decision, one
+  // state bit, so a TX falling at the edge can only delay the entry.
+  logic tx_h;
+  always_ff @(posedge clk or negedge tx)
+    if (!tx) tx_h <= 1'b0;
+    else     tx_h <= 1'b1;
+
   // The sequencer. The state bits are the outputs {exit, tx2, tx1}, so tx1 and tx2
   // come straight from flops.
   localparam logic [2:0] RX   = 3'b000;  // both switches off
-  localparam logic [2:0] ON2  = 3'b010;  // M2 on, M1 waits GAP_CYC
+  localparam logic [2:0] ON2  = 3'b010;  // M2 on, M1 waits ENTRY_CYC
   localparam logic [2:0] ON1  = 3'b011;  // both on: Tx
   localparam logic [2:0] HOLD = 3'b111;  // TX low seen: both on for HOLD_CYC (PA-off)
   localparam logic [2:0] OFF1 = 3'b110;  // M1 off, M2 waits GAP_CYC
 
-  localparam int CW = 2;  // holds the longest count, max(GAP_CYC, HOLD_CYC) - 1
+  localparam int CW = 2;  // holds the longest count, max(ENTRY_CYC, GAP_CYC, HOLD_CYC) - 1
   logic [2:0]    state, state_d;
   logic [CW-1:0] cnt, cnt_d;
 
@@ -80,16 +96,18 @@ module tektrs_ctrl #(
     state_d = state;
     cnt_d   = cnt + 1'b1;
     case (state)
-      RX:   if (tx_m) state_d = ON2;
+      RX:   if (tx_m & tx_h) state_d = ON2;
       // TX gone before M1 was asked on: M2 may drop at once.
       ON2:  if (!tx_m) state_d = RX;
-            else if (cnt == CW'(GAP_CYC - 1)) state_d = ON1;
+            else if (cnt == CW'(ENTRY_CYC - 1)) state_d = ON1;
       ON1:  if (!tx_m) state_d = HOLD;
       HOLD: if (cnt == CW'(HOLD_CYC - 1)) state_d = OFF1;
       OFF1: if (cnt == CW'(GAP_CYC - 1)) state_d = RX;
       default: state_d = RX;
     endcase
-    if (state_d != state) cnt_d = '0;
+    // the count starts at zero on each change, and stays at zero in RX (so that it
+    // never depends on the entry's decision)
+    if (state_d != state || state == RX) cnt_d = '0;
   end
 
   always_ff @(posedge clk or negedge rst_s)
@@ -114,7 +132,10 @@ module tektrs_ctrl #(
 
   assign pump_en = en & rst_s;
   assign tx1     = state[0] & dnw_ok;
-  assign tx2     = state[1];
+  // tx2 rises with TX through gates (M2 protects the LNA before the synchroniser has
+  // seen TX), and holds by the state register through the exit; a TX pulse too short
+  // for the synchroniser only pulses M2, which is safe in Rx. Reset takes it low.
+  assign tx2     = state[1] | (tx & rst_s);
   // tx_m too: once the synchroniser has seen TX low, a TX back high cannot raise READY
   // again while the exit starts (the PA-off time counts from READY's last fall).
   assign ready   = tx & tx_m & dnw_ok & (scnt == SW'(SETTLE_CYC));

@@ -2,7 +2,7 @@
 
 Synthesisable SystemVerilog (rtl/tektrs_ctrl.sv), on the logic supply vddd, clocked by
 the 25 MHz pump clock (T = 40 ns). Ports: clk rst_n en tx dnw_ok -> pump_en tx1 tx2
-ready. 11 flops and about 40 cells of sky130_fd_sc_hd after the flow.
+ready. 12 flops and 63 cells of sky130_fd_sc_hd after the flow (its report, cells_n).
 
 ## Times
 
@@ -13,14 +13,16 @@ M1's at 97.0% 40 ns after it. At tt: 13.5 and 8.5 ns.
 
 | Event | Cycles | ns at 25 MHz | Rule |
 |---|---|---|---|
-| TX rises to tx2 rising | 1-2 | 40-80 | one synchroniser flop, then the state register |
-| tx2 to tx1 (GAP_CYC) | 2 | 80 | >= 3 tau2 at ss (45 ns); first review, R4 |
-| TX rises to tx1 rising | 3-4 | 120-160 | leaves 40 ns (4 tau1) of the architecture's 200 ns for S21 |
+| TX rises to tx2 rising | gates only | under 1 | tx2 = TX (out of reset) or the state register's tx2 |
+| TX rises to the state register's ON2 | 1-2 | 40-80 | one synchroniser flop, then the state register; TX must also have stayed high since the edge before (tx_h) |
+| ON2 to tx1 (ENTRY_CYC) | 1 | 40 | |
+| tx2 to tx1 | 2-3 | 80-120 | >= 3 tau2 at ss (45 ns); first review, R4 |
+| TX rises to tx1 rising | 2-3 | 80-120 | leaves 80 ns (8 tau1) of the architecture's 200 ns for S21 |
 | tx1 to READY (SETTLE_CYC) | 1 | 40 | M1's gate at 97% at ss_hot |
-| TX rises to READY | 4-5 | 160-200 | |
+| TX rises to READY | 3-4 | 120-160 | the mode bench at tt: 130.7 ns, S21 settled 104 ns after TX |
 | TX falls to READY falling | gates only | under 1 | second review, case 1 |
 | TX falls to tx1 falling: the PA-off time | 3-4 (HOLD_CYC = 2 after the synchroniser) | 120-160 | the PA stops within 120 ns of READY's fall |
-| tx1 to tx2 on exit (GAP_CYC) | 2 | 80 | the same gap |
+| tx1 to tx2 on exit (GAP_CYC) | 2 | 80 | >= 3 tau2 at ss; tx2 stays up if TX is high again by then |
 | dnw_ok rises (in Tx) to READY | 2-3 | 80-120 | two-flop synchroniser, then SETTLE_CYC |
 | dnw_ok falls to tx1 and READY falling | gates only | under 1 | first review, R3 |
 | rst_n falls to tx1, tx2, pump_en, READY low | gates only | under 2 | second review, case 5 |
@@ -31,9 +33,16 @@ M1's at 97.0% 40 ns after it. At tt: 13.5 and 8.5 ns.
 - Interlock (first review, R3): tx1 = tx1 state & dnw_ok, a gate, so a stopped clock
   can't hold M1 on; READY = tx & dnw_ok & Tx settled, likewise.
 - Sequencer: states RX, ON2 (tx2), ON1 (tx2, tx1), HOLD (both, TX seen low), OFF1
-  (tx2); the state bits are the outputs, so tx1 and tx2 come straight from flops. A
-  change once started runs to its end; TX gone while only tx2 is up drops it at once
-  (M1 was never on and READY never rose).
+  (tx2); the state bits are the outputs, so tx1 comes straight from a flop through
+  the dnw_ok gate. tx2 is the state's tx2 or TX itself (out of reset): M2 starts to
+  protect the LNA as TX rises, before the synchroniser has seen it, so the entry needs
+  one cycle less (first cut: tx2 from the state alone, TX to READY 160-200 ns, 200.7 ns
+  at the worst clock phase in the mode bench's first cut). The entry from RX needs
+  tx_m and tx_h, a flop set on an edge with TX high and cleared at once by TX low: TX
+  has then been high a whole cycle before ON2, so a TX that dipped between two edges
+  can't shorten tx2's lead to 40 ns (found by the bench's random toggles: 40.8 ns, under
+  3 tau2). A change once started runs to its end; TX gone while only tx2 is up drops it
+  at once (M1 was never on and READY never rose).
 - READY (second review, case 2): the Tx-settled timer counts in ON1 only and clears
   asynchronously while dnw_ok is low (through a dnw_ok synchroniser that falls with
   dnw_ok and rises on the second edge after it), so READY counts from M1's real
