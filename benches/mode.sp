@@ -125,7 +125,13 @@ Rs    emf   p1 50
 * 0.3% low), and is off between them, where the pump's edges set the step. It loads
 * nothing. (Into 1 pF alone, its charge drifted at the coarse step it started from and
 * it never took hold; 100 ohm keeps its node on the current.)
-Bsen  0     sen I = 10m * min(1, max(0, 500 * (v(e18) + v(erx) - 2m))) * cos(2 * pi * 3 * {f0} * time)
+* s0: from 40 ns after each rise of READY until its 18 dBm burst ends. A burst timed
+* from READY has no breakpoint, and the step that the pump's edges set (up to 2 ns)
+* stepped over its 1 ns onset: the first 18 dBm burst after a start read M1 at 2.015 V
+* at ff_hot, against 1.92 V in the other windows (design notes). The sensor takes
+* hold 10 ns before such a burst; the windows of fixed time start on PWL breakpoints.
+Bs0   s0    0 V = v(rdy) * 0.5 * (1 + tanh((v(osx) - 0.74) / 0.01)) * (1 - v(s2))
+Bsen  0     sen I = 10m * min(1, max(0, 500 * (v(e18) + v(erx) - 2m)) + v(s0)) * cos(2 * pi * 3 * {f0} * time)
 Csen  sen   0   1p
 Rsen  sen   0   100
 * Device bypass: a device whose terminal voltages have not moved keeps its last

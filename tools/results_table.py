@@ -1,12 +1,13 @@
-"""Writes the README's table of results from a finished signoff run.
+"""Writes the table of results of a finished signoff run into the README or the datasheet.
 
 Reads build/signoff/tektrs/report.json (verdict, each row's status) and
 build/signoff/tektrs/spec/values.csv (every figure at every corner), and the rows'
 limits from the configuration (signoff/tektrs.toml and the locked limits it includes).
-Replaces the text between the README's markers '<!-- results:begin -->' and
+Replaces the text between the file's markers '<!-- results:begin -->' and
 '<!-- results:end -->'. The table it writes says so, and names the run.
 
     python3 tools/results_table.py [--readme README.md] [--run build/signoff/tektrs]
+    python3 tools/results_table.py --readme doc/datasheet.md
 
 Stops with a message and exit 1 when the run's report or values are missing, when the
 run is not a whole run (a PARTIAL verdict), or when a row has no value anywhere.
@@ -73,7 +74,8 @@ def table(run, config):
         f"(signoff {report['version']}, verdict SIGNOFF {report['verdict']}, "
         f"report written {when:%Y-%m-%d %H:%M} UTC). The core is its drawn layout's "
         "extraction (capacitance only); the gate drivers and the pump are schematic "
-        "netlists. Each cell is the worst value of the row at that corner, over its "
+        "netlists, and the controller (in the mode bench) is its flow's gate netlist in "
+        "the kit's cells. Each cell is the worst value of the row at that corner, over its "
         "mismatch samples where the row has them; a dash: the row is not stated there, or "
         "its bench does not exist yet.",
         "",

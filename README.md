@@ -12,11 +12,14 @@ no junction conducts, so the switch neither leaks signal into the substrate nor
 compresses at 18 dBm. The technique follows "A Low Insertion Loss, High Linearity, T/R
 Switch in 65 nm Bulk CMOS for WLAN 802.11g Applications" (Han, Carter, Larson, Behzad).
 
-State of the project: the whole circuit in first-cut transistors (schematic), with a
-bench for every transistor row of the specification. In the sign-off run below every
-row is met at all five corners on the schematic netlists, except the model's row,
-which has no model yet. Not built yet (listed in `signoff/pending`): the drawn core,
-the mismatch rows, the Verilog-A model, the controller and its flow, the datasheet.
+State of the project: the whole specification is built. The core (M1, M2, their bias
+resistors, Cbb, C3 and the trim) is drawn in Magic and every row is judged on its
+extraction; the gate drivers, the pump and the pi match's L1 and C2 are schematic
+netlists; the controller is synthesisable SystemVerilog taken through the kit's
+OpenROAD flow on sky130hd, and its gate netlist, in the kit's cells as transistors,
+sits in the top for the mode bench. A Verilog-A model (OpenVAF) stands for the switch
+in both states with its compression. The datasheet is doc/datasheet.md. What is still
+open stands in `signoff/pending` (CI prints it).
 
 ## Block diagram
 
@@ -24,41 +27,50 @@ the mismatch rows, the Verilog-A model, the controller and its flow, the datashe
   TX   EN   CLK (25 MHz)  RST_N         T2 T1 T0                      READY
    |    |    |              |              |                            ^
  +-v----v----v--------------v-----------------------------------------+---+
- | (controller: third issue; now tx1 = tx2 = TX, READY = dnw_ok,        |
- |  RST_N reaches nothing yet)                                          |
+ | ctrl (rtl/tektrs_ctrl.sv, on VDDD): tx2 with TX, tx1 80-120 ns later,  |
+ |  only with dnw_ok; READY a cycle after tx1; the exit holds 120 ns      |
  +---+--------+------------------------+---------------------------------+
-     | tx1 tx2 | en, clk   ^ dnw_ok
+     | tx1 tx2 | pump_en, clk   ^ dnw_ok
  +---v----+ +--v-----------+-------+
  | drv    | | pump: two latched    |
- | g1 g2  | | doubler stages,      |
- +-+----+-+ | regulation, dnw_ok   |
+ | g1 g2  | | doubler stages, a    |
+ +-+----+-+ | bandgap window,      |
+   |    |   | dnw_ok               |
    |    |   +--+-------------------+
-   |    |      | VDNW (to each switch's Rdnw)
+   |    |      | VDNW 3.41-3.43 V (to each switch's Rdnw)
  +-v----v------v------------------------------------------ tektrs_core ---+
  |  P1 ---[ M1 swtx ]--- P2          P3 ---[ M2 swrx ]--- vss             |
- |        Rg Rb Rdnw, own DNW        P3 ---[ C3 + trim 1:2:4 ]--- vss     |
- |  sub: the substrate under the core (well diodes, resistors, wires)     |
+ |        Rg Rb Rdnw Cbb, own DNW    P3 ---[ C3 + trim 1:2:4 ]--- vss     |
+ |  sub: the substrate under the core (its tap ring)                     |
  +------------------------------------------------------------------------+
    tektrs_rf around the core: C2 from P2 to vss, L1 (3.25 nH, Q = 10) from
-   P2 to P3, the kit's well junction diodes, estimated wire loads, and the
-   substrate resistance rsub from sub to vss (benches sweep 20 to 6500 ohm).
+   P2 to P3, the kit's well junction diodes (DC-only once drawn), the routes
+   and buses as R and C, and the substrate resistance rsub from sub to vss
+   (benches sweep 20 to 6500 ohm).
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| swtx | ip/tektrs_swtx.spice | M1, 320 um, floated: Rg, Rb, Rdnw of 20 kOhm; Rgd sets the gate-on level to 0.9 x VDD |
+| swtx | ip/tektrs_swtx.spice | M1, 320 um, floated: Rg, Rb, Rdnw of 20 kOhm, body bootstrap Cbb 0.3 pF; Rgd sets the gate-on level to 0.9 x VDD |
 | swrx | ip/tektrs_swrx.spice | M2, 520 um, floated the same way |
-| trim | ip/tektrs_trim.spice | C3 and three switched MIM banks of 1, 2, 4 units |
-| core | ip/tektrs_core.spice | swtx + swrx + trim: the block to be drawn |
-| rf | ip/tektrs_rf.spice | core, C2, L1, well diodes, wire loads, rsub |
+| trim | ip/tektrs_trim.spice | C3 and seven unit MIMs, each with its switch, in banks of 1, 2, 4 |
+| core | ip/tektrs_core.spice | swtx + swrx + trim: the drawn block (layout/tektrs_core.tcl) |
+| rf | ip/tektrs_rf.spice | core, C2, L1, well diodes, routes, rsub |
 | drv | ip/tektrs_drv.spice | inverter chains: g1 follows tx1, g2 follows tx2 |
-| pump | ip/tektrs_pump.spice | deep n-well bias: 2.3-2.4 x VDD, dnw_ok at 2.1 x VDD |
-| top | ip/tektrs_top.spice | pins p1 p2 p3 tx en clk rst_n t0 t1 t2 ready vdd vddd vss |
+| pump | ip/tektrs_pump.spice | deep n-well bias 3.41-3.43 V from a bandgap window; dnw_ok |
+| sw | ip/tektrs_sw.spice | rf + drv + pump, without the controller: the analog benches' circuit |
+| ctrl | rtl/tektrs_ctrl.sv | the controller (doc/ctrl.md); flow/ takes it through OpenROAD |
+| top | ip/tektrs_top.spice | ctrl + rf + drv + pump; pins p1 p2 p3 tx en clk rst_n t0 t1 t2 ready vdd vddd vss |
+| model | models/tektrs_sw.va | the Verilog-A model (doc/model.md) |
 | L1 | models/l1_q10.spice | 3.25 nH with 5 ohm in series (Q = 10 at 2.45 GHz) |
 
-Benches (benches/): tx_sp (Tx S-parameters), rx_trim (the trim procedure, then the Rx
-band; Python), tx_comp (transient at 18 dBm with the pump running), pump (start-up and
-regulation of the whole top), ronw (on-resistance of the switch transistor).
+Benches (benches/): tx_sp (Tx S-parameters), rx_trim and rx_trim_mc (the trim
+procedure, then the Rx band; Python), tx_comp (transient at 18 dBm with the pump
+running, at both ends of the bias window), pump, pump_thr and pump_mc (start-up,
+regulation, thresholds, mismatch), ronw (on-resistance), track (body tracking), rx_pa
+(the PA live in Rx: the Rx-mode limit), mode (the whole top through every mode
+change), model (the Verilog-A model against the transistors; Python), ctrl (the
+controller's Icarus benches and its flow's report).
 
 ## Results
 
@@ -98,28 +110,41 @@ Generated by tools/results_table.py from `signoff run signoff/tektrs.toml` (sign
 
 ## Commands
 
-    make          # every bench at the typical corner, with its figures
-    make test     # the Python tests, then the whole sign-off run (signoff run signoff/tektrs.toml)
+    make          # the model, the layout and the controller's flow, then every bench at tt
+    make test     # the Python tests, the builds, then both sign-off runs:
+                  #   signoff run signoff/tektrs_core.toml   (the drawn core: DRC, LVS, its row)
+                  #   signoff run signoff/tektrs.toml        (the whole specification)
+    make plots    # the datasheet's plots from the last sign-off run
+    make layout-png   # doc/layout.png from the drawn core's GDS
+    python3 tools/results_table.py                            # this README's table
+    python3 tools/results_table.py --readme doc/datasheet.md  # the datasheet's
 
-Both set themselves up on a fresh machine: the pinned Python packages
+All set themselves up on a fresh machine: the pinned Python packages
 (requirements.txt) go into build/venv. CI runs `.ci/run`, which installs the system
-packages it needs, prints `signoff/pending` and calls `make test`.
+packages it needs, checks the tools, prints `signoff/pending` and calls `make test`.
+@CI_TIME@
 
-The project needs the tool `signoff` (the project's sign-off, on PATH), with ngspice 45
-and the SKY130 kit under PDK_ROOT. Only a last line `SIGNOFF PASS` of `signoff run` is
-signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list
-`signoff/pending`, which CI prints.
+The project needs the tool `signoff` (the project's sign-off, on PATH), with ngspice 45,
+Magic, netgen, KLayout, OpenVAF, Icarus, Yosys, OpenROAD with its flow scripts
+(FLOW_HOME) and the SKY130 kit under PDK_ROOT. Only a last line `SIGNOFF PASS` of
+`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands on
+the pending list `signoff/pending`.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet (pins, interface rules, trim procedure, results,
+  safe operating area, timing, the pump, the model, the layout) with its plots
+  (doc/plots/, generated by tools/datasheet_plots.py).
 - doc/design-notes.md: each design failure met, with its cause and fix, and the
   figures of the design runs.
-- doc/review.md: the project's review table of the design review's findings.
+- doc/review.md: the project's review table of the design review's findings (R1 to
+  R12) and of the review of the first cut (F1 to F7).
 - doc/design_review.rst: the cases of the second review of the plan.
-- doc/interface.md: the interface rules (ports at 0 V DC, READY, reset).
-- doc/ctrl.md, doc/model.md: descriptions of the controller and the model, to be built.
+- doc/interface.md: the interface rules.
+- doc/ctrl.md, doc/model.md: the controller and the model.
 
-Generated files, committed with their generators: the table of results above
-(tools/results_table.py, from the sign-off run's report) and models/well_diodes.spice
-(tools/well_diodes.py, the kit's well junction diodes with their series resistance set
-to 0; the design notes say why).
+Generated files, committed with their generators: the tables of results in this README
+and in the datasheet (tools/results_table.py, from the sign-off run's report), the
+datasheet's plots (tools/datasheet_plots.py), doc/layout.png (layout/layout_png.py,
+`make layout-png`) and models/well_diodes.spice (tools/well_diodes.py, the kit's well
+junction diodes with their series resistance set to 0; the design notes say why).

@@ -72,29 +72,37 @@ Q at code 7 is 54 at tt and 31 at ss_hot (budget >= 20).
 
 Two latched doubler stages (the charge-transfer-switch equivalent of a two-stage
 Dickson, design review R1), each with two 1.0 pF flying MIMs on opposite phases, PMOS
-transfer and NMOS recharge switches of 5 V class with their bodies on stage DC nodes,
-gate doublers for the recharge switches, 4 pF output MIM and 2 kOhm to vdnw.
-Regulation (R2): a 3.6 MOhm divider on VDNW against VDD/2; stop at 2.4 x VDD, restart
-at 2.3 x VDD, dnw_ok up at 2.1 x VDD and down at 2.06 x VDD.
+transfer and NMOS recharge switches of 5 V class, gate doublers for the recharge
+switches. The circuit and the reasons for its sizes are in ip/tektrs_pump.spice's
+comments; this section keeps the figures of the design runs and how the regulation
+came to be what it is.
 
-Design runs on the pump:
+Round 2 (now): a bandgap on the kit's vertical PNP (vbg 1.220-1.227 V over the five
+corners) sets a window that does not move with VDD. n2, the stages' reservoir, is
+regulated by gating the clock between 3.90-3.94 V (restart) and 4.07-4.09 V (stop); a
+linear stage (an amplifier against 0.72 vbg, a 5 V cascode and a PMOS mirror from n2)
+holds VDNW at 3.41-3.43 V with 1.5 pF on it, so the bursts stay on n2. dnw_ok is a
+third comparator on a divider on VDNW with switched taps: it rises at 3.36-3.39 V and
+falls at 3.35-3.38 V (pump_thr at the five corners; the least fall 3.331 V in 30
+samples at ss_cold). The pump's PMOS share one n-well a stage, held by a small
+rectifier at the stage input + VDD (the design review of the first cut, F7).
+
+Round 1 (the first cut and the review of it): a ratiometric window on a 3.6 MOhm
+divider against VDD/2, stop 2.4 x VDD, restart 2.3 x VDD, dnw_ok up at 2.1 x VDD and
+down at 2.06 x VDD; 4 pF output MIM and 2 kOhm to vdnw. Its design runs:
 - Without regulation (clock gate tied on, whole top): ss_cold n1 3.10 V, n2 4.72 V
   (2.91 x VDD; the review's diode pump gives 2.9 V); ff_cold 5.69 V, over 5.5 V, the
   reason for the regulation.
-- Thresholds from a slow ramp of vdnw (3 to 5.5 V in 20 us and back, clock stopped):
-  stop 4.34 V, restart 4.11, dnw_ok up 3.81, down 3.69 at tt; at ss_cold 3.93, 3.66,
-  3.45, 3.32 V; at ff_cold 4.77, 4.52, 4.19, 4.06 V.
-- Static current of the regulation: 2.9 uA from vdd and 1.1 uA from vdnw (about 3.3 uA
-  at vdd through the pump) at tt.
-- EN low: both phases stand still, READY falls 0.7 ns after EN, the supply draws 3.4 uA.
+- Thresholds from a slow ramp (3 to 5.5 V in 20 us and back, clock stopped): stop
+  4.34 V, restart 4.11, dnw_ok up 3.81, down 3.69 at tt; at ss_cold 3.93, 3.66, 3.45,
+  3.32 V; at ff_cold 4.77, 4.52, 4.19, 4.06 V.
+- In the sign-off run of the first cut VDNW sat at 4.09-4.61 V (tt) and 4.50-5.05 V at
+  ff from 2 us; 25 uA of supply at tt.
 
-The pump bench in the sign-off run (whole top from EN rising, TX high): vdnw from
-2 us 4.09-4.61 V (tt), 3.68-4.14 (ss_hot), 3.64-4.31 (ss_cold), 4.50-5.05 (ff_hot and
-ff_cold); EN to 3.3 V 0.36 us at tt, 0.53 us at ss_cold (budget 1 us); stage nodes at
-2 us at ss_cold n1 2.95 V, n2 4.12 V; greatest pump node 5.32 V at ff (the stage-2 gate
-doublers); 3 to 11 regulation cycles in the 20 us. Supply current at tt 24.8 uA (row
-200 uA, budget 150 uA): 7.95 uA before the gate dividers, which draw VDD / 200 kOhm
-each from the drivers in Tx.
+Sign-off figures of round 2 are in the README's table: the bias 3.41-3.43 V at every
+corner from 2 us after EN, EN to both wells at 3.3 V 0.84 us at ss_cold (budget 1 us),
+the greatest pump node 5.00 V at ff_hot (5 V devices, 5.5 V), the PMOS junctions'
+forward bias at most 0.13 V from READY on, 44.9 uA of supply at tt (row 200 uA).
 
 ## The Tx transient: tx_comp
 
@@ -203,6 +211,89 @@ M1's Vgd, 1.90 V at ff_hot; the gate-on level (0.9 x VDD) sets most of it.
     clock above; series resistance on the bench's sources, which let the run finish)
     are not kept.
 
+17. **dnw_ok fell 20 mV above the 3.3 V floor at ss_cold** (the design review of the
+    first cut, F1: 3.32 V; a comparator offset of a few mV at its tap would take it
+    under). Cause: a ratiometric threshold at 2.06 x VDD has no room at 1.62 V. Fix in
+    round 2: the window from a bandgap; dnw_ok's fall 3.351 V at ss_cold, 3.331 V at
+    the least in 30 samples (pump_thr, pump_thr's mismatch row).
+18. **The pump's bursts overshot and its transfer PMOS junctions forward-biased at
+    restarts** (F2, F7: 0.64 V at ss_cold in the pump bench of the first cut). Cause:
+    the n-wells on the stage outputs, which droop between bursts while a flying node
+    climbs to n1 + VDD. Fix: the n-wells on a rectified stage-input + VDD (wb1, wb2);
+    switching each well between source and drain was tried first and still gave
+    0.36 V (a 5 V PMOS lags the 1.6 V edges at ss_cold). Now 0.09-0.13 V from READY on.
+19. **The well junction rows missed 5.0 V at ff with the ratiometric window** (the
+    design review of the first cut, F4; attempt 1 of those rows): p-well to DNW 5.44
+    and 5.76 V, DNW to substrate 5.25 and 5.57 V at ff_hot (floor and top starts).
+    Cause: at ff (VDD 1.98 V) VDNW sat at 4.5-4.75 V, and each junction sees VDNW plus
+    1.2-1.6 V of RF swing at 18 dBm. Fix (attempt 2): the fixed window of round 2,
+    3.41-3.43 V, as low as the 3.3 V floor and dnw_ok's fall allow; the four rows now
+    read at most 4.75 V (ss_hot), met at all five corners in the sign-off run. tx_comp
+    starts its top case at 3.5 V (vdnw_top), and the rows dnw_window and
+    dnw_window_mismatch hold the pump under it.
+20. **Round 2 doubled the supply current** (24.8 to 44.9 uA at tt, row 200 uA, budget
+    150 uA) and draws 13-22 uA with EN low, over the architecture's 10 uA for the
+    comparator and divider. Cause: the bandgap, the linear stage's amplifier and three
+    comparators, left on with EN low so that the references have settled when the
+    clock starts. Kept: the row holds with room; a lower-power reference is a later
+    trim, not needed by any row.
+21. **The controller's READY came with tx1, and rose again during an exit** (the
+    controller's first cut, its Icarus bench). Causes: the settled timer counted from
+    the state change, not from edges in ON1; READY did not carry the synchronised TX.
+    Fixes: the timer counts edges in ON1; READY = tx & tx_m & dnw_ok & settled. The
+    gate-level bench first ran its cells at 1 ns each, which broke the stated times
+    (0.1 ns now).
+22. **TX to READY read 200.7 ns at the worst clock phase** (mode bench, first cut; row
+    200 ns; attempt 1). Cause: tx2 from the state register, then two cycles to tx1 and
+    one to READY: 160-200 ns plus the gates. Fix (attempt 2): tx2 rises with TX through
+    gates and tx1 follows one cycle after the state register: TX to READY 120-160 ns,
+    130.7 ns at tt. The controller's random toggles then found tx2 leading tx1 by only
+    40.8 ns (3 tau2 is 45 ns) when TX dipped between two edges: the entry now also
+    needs tx_h, a flop that TX low clears at once, so TX has held a whole cycle.
+23. **The mode bench's S21 never read as settled** (first cut, 11 minutes a corner).
+    Causes: the ratio was read from each period's peaks, which at the truncation
+    error's 8 points a period wander by up to 0.1 dB, the whole band; and the
+    settled reference ran into the change of the PA's level at 60 ns after READY.
+    Fixes: the ratio of the 2.45 GHz components, integrated over each period on the
+    simulator's points; a step sensor (a current at 3 f0 into 100 ohm and 1 pF while
+    the PA is on) that holds about 23 points a period in the RF windows (into 1 pF
+    alone, it drifted at the coarse step it started from and never took hold); the
+    reference at 25-45 ns after READY; 1 ns envelopes, device bypass and shorter
+    windows: 5.8 minutes at tt. S21 settles 104 ns after TX at tt.
+24. **The planted model fault of the first plan could not be built** (M1's body
+    resistor as a short): in the drawn core it joins the ports bw1 and vss, and the
+    extraction of a cell with two ports on one net fails. Cbb to vss instead moved no
+    row. The model's fault is now in M1's gate driver (its output PMOS's gate on the
+    chain's input), which the model, built from the core with ideal gate drive, does
+    not follow: il_err_db 9.97 dB at tt (row 0.2 dB).
+25. **The model's compression follows the on switch's shape poorly**: its OP1dB reads
+    32.7-34.1 dBm, far over the 21 dBm goal, while the whole switch compresses more in
+    tx_comp than the on switch alone (the wells' junctions to the substrate are not
+    in the fixture). The row is a stretch row; the datasheet gives the model's figure
+    as the model's.
+26. **The Rx-mode limit is set by Cbb** (rx_pa): with TX low and the PA live, M1's
+    P2-side junction forward-biases through the bootstrap to the P1 side; the limit
+    reads -2.15 to -1.90 dBm over the corners (the datasheet states -5 dBm). Splitting
+    Cbb across both sides would raise it; not done, the stated limit holds with 3 dB.
+27. **Lead's slips met while drawing the core and its benches**: probes of inner nets
+    vanish in an extraction unless the net is labelled in the top cell (gm1 and gm2
+    are); C3 had to be re-centred after the extraction added P3's wiring capacitance;
+    0.2 pF of Cbb held the P1-side junction on the schematic but not on the
+    extraction (0.297 V at ss_hot: 0.3 pF now); the mismatch samples of rx_trim run
+    the trim at the substrate's estimate alone (its --estimate-only), since the full
+    substrate sweep per sample would cost six times the time; tx_sp's worst values
+    over its loop of analyses were lost as each analysis opened a new plot, so they
+    now live in ngspice's const plot (`let const.ilw = il`).
+
+28. **The first 18 dBm burst after a start read M1 at 2.015 V at ff_hot** (mode bench,
+    row 1.95 V; 1.92 V in every other window). Cause: a burst timed from READY has no
+    breakpoint, and the step that the pump's edges allow (up to 2 ns; 527 ps in the
+    period read) stepped over its 1 ns onset before the step sensor took hold: a
+    numerical overshoot, not the circuit. Fix: the sensor comes on 40 ns after READY,
+    10 ns before such a burst; the bursts at fixed times start on PWL breakpoints and
+    read the same before and after. With it every mode row is met at the five corners
+    (M1 1.920 V at ff_hot).
+
 ## The drawn core
 
 layout/tektrs_core.tcl draws the core in Magic from the kit's generators (nfet_01v8
@@ -273,13 +364,16 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
 ## Open points
 
 - The well diodes have no series resistance (rs = 0; the kit's few picoohms were
-  none either). A transient that drives 18 dBm into P1 with the deep n-wells still
-  at 0 V (a version of tx_comp that starts the pump from EN with the sine on from
-  t = 0, design run at ss_cold) stopped at 0.22 ns with 'timestep too small' on M1's
-  p-well: the forward-biased well junctions have nothing to limit their current. The
-  design review's R3 run (Tx with the wells unbiased, third issue) needs the wells'
-  own resistance in the diodes' place; the drawn core's extraction gives its size.
-- The pump's dnw_ok falls at 3.32 V at ss (20 mV above the floor); the comparators'
-  offset is the mismatch rows' to judge (second issue).
-- The pump's greatest node is 5.32 V at ff (the stage-2 gate doublers), 0.18 V under
-  the 5 V devices' 5.5 V.
+  none either). A transient that drives 18 dBm into P1 with the deep n-wells still at
+  0 V stopped at 0.22 ns with 'timestep too small' on M1's p-well (design run at
+  ss_cold, the first cut). The product never does it: READY waits for dnw_ok, and
+  the mode bench's PA obeys READY; a PA that broke the rule is not simulated.
+- The margin between VDNW (3.41-3.43 V) and dnw_ok's rise (3.36-3.39 V) is 15-46 mV
+  over the corners; in a mismatch sample whose rise came above VDNW, READY would never
+  rise. No row judges READY's rise in the samples (pump_mc runs 5 us, under EN to
+  READY); the samples' least VDNW (3.383 V) and their dnw_ok thresholds are judged
+  apart.
+- The controller's flow GDS is not run through KLayout's DRC deck (the flow's own
+  router DRC is clean); it has 16 hold buffers from the fast corner.
+- The supply current with EN low (13-22 uA) is over the architecture's 10 uA budget
+  for the comparator and divider (failure 20).
