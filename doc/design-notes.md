@@ -154,7 +154,7 @@ M1's Vgd, 1.90 V at ff_hot; the gate-on level (0.9 x VDD) sets most of it.
    doubler per stage; 0.53 us to 3.3 V at ss_cold.
 10. **dnw_ok fell at 2.0 x VDD**, 3.22 V at 1.62 V: READY could stay high below the
     3.3 V floor. Fix: the fall tap at 2.06 x VDD (3.32 V at ss_cold). Its margin of
-    20 mV is what the mismatch rows of the next issue must judge (pending).
+    20 mV was too thin for mismatch: failure 17 (round 2) moved it.
 11. **A DC sweep put the stop threshold below the restart.** Cause: with hysteresis the
     DC solution jumps between the two stable states. Fix: thresholds from a slow
     transient ramp.
