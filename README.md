@@ -175,8 +175,8 @@ packages it needs, checks the tools, prints `signoff/pending` and calls `make te
 Time on this machine's 8 cores: the two sign-off runs of this README's table took
 12 s and 13 min 47 s (`signoff run ... -j 8`); the builds (layout, flow, model) 1 min
 23 s; the Python tests 10 s. `.ci/run` on a clean clone with an empty HOME took 15 min 52 s
-in all (apt, the Python packages, the builds, the tests and both sign-off runs; both
-SIGNOFF PASS).
+and 19 min 48 s in two runs (apt, the Python packages, the builds, the tests and both
+sign-off runs; both SIGNOFF PASS each time).
 
 The project needs the tool `signoff` (the project's sign-off, on PATH), with ngspice 45,
 Magic, netgen, KLayout, OpenVAF, Icarus, Yosys, OpenROAD with its flow scripts
