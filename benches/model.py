@@ -68,6 +68,11 @@ from tektrs.netlist import inline, subckt_names                     # noqa: E402
 F0 = 2.45e9
 W0 = 2 * math.pi * F0
 Z0 = 50.0
+# The start of each deck's control section: one thread, wrdata with one time or
+# frequency column and the vectors' names.
+CONTROL_HEAD = (".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+# P1, P2 and P3 as the three ports of an .sp analysis, each in Z0.
+PORTS3 = tuple(f"v{k} p{k} 0 dc 0 ac 1 portnum {k} z0 {Z0:g}" for k in (1, 2, 3))
 VDNW = 3.3                                  # V: deep n-well bias at the pump's lower bound, as tx_sp
 RSUBS = (20, 65, 200, 650, 2000, 6500)      # ohm: tx_sp's range; 200 is the estimate
 RSUB_EST = 200
@@ -258,7 +263,7 @@ def core_y_deck(header, cells, mim):
              for k, node in enumerate(PORTS)]
     n = len(PORTS) + 1
     states = (("tx0", 1, 0), ("rx0", 0, 0), ("rx7", 0, 7))
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = list(CONTROL_HEAD)
     for name, gon, code in states:
         b0, b1, b2 = code_bits(code)
         control += [f"alterparam gon={gon}", f"alterparam b0={b0}", f"alterparam b1={b1}", f"alterparam b2={b2}",
@@ -280,7 +285,7 @@ def core_y_deck(header, cells, mim):
 
 def switch_tran_deck(header, cells, diodes):
     """The on switch's large-signal transient: small level, then LEVELS_EMF."""
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
+    control = [*CONTROL_HEAD, "option noinit"]
     results = []
     for k, emf in enumerate((SMALL_EMF,) + LEVELS_EMF):
         control += [f"alterparam aemf={emf}", "reset", f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}",
@@ -300,7 +305,7 @@ def switch_tran_deck(header, cells, diodes):
 
 def tr_loss_deck(header, cells, rf_inlined):
     """tx_sp's circuit at 2.45 GHz at every rsub and code."""
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = list(CONTROL_HEAD)
     results = []
     for rsub in RSUBS:
         for code in CODES:
@@ -319,8 +324,7 @@ def tr_loss_deck(header, cells, rf_inlined):
             f"vdnw vdnw 0 dc {VDNW}",
             "xrf p1 p2 p3 g1 g2 vdnw t0 t1 t2 0 tektrs_rf rsub={rsubv} wellcj={wellcj}",
             "xdrv tx tx g1 g2 vdd 0 tektrs_drv",
-            f"v1 p1 0 dc 0 ac 1 portnum 1 z0 {Z0:g}", f"v2 p2 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
-            f"v3 p3 0 dc 0 ac 1 portnum 3 z0 {Z0:g}",
+            *PORTS3,
             *control, ".end"]
     return "\n".join(text) + "\n", results
 
@@ -340,6 +344,12 @@ def m1_params(params):
                             {"ja1", "jb1", "pw1", "rb1", "uw1", "dn1", "rd1", "da1", "db1", "sa1", "sb1", "ua1", "ub1"}):
             keep[k] = v
     return keep
+
+
+def tran_control(name, names):
+    """The control section of the model's transients: the run, then v(eref) and names into name."""
+    return [*CONTROL_HEAD, "option noinit", f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}",
+            f"wrdata {name} v(eref) {' '.join(names)}", ".endc", ".end"]
 
 
 def osdi_lines(osdi):
@@ -362,9 +372,7 @@ def switch_model_deck(osdi, params):
                       f"n{tag} a{tag} b{tag} swtx{v} tx=1", f"rl{tag} b{tag} 0 50"]
             names.append(f"v(b{tag})")
     lines += [f"vref eref 0 dc 0 sin(0 1 {F0:.6g})", "rref eref 0 1"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}", f"wrdata switch_model.txt v(eref) {' '.join(names)}",
-              ".endc", ".end"]
+    lines += tran_control("switch_model.txt", names)
     return "\n".join(lines) + "\n", ["switch_model.txt"]
 
 
@@ -374,7 +382,7 @@ def ip_card(params):
 
 def model_loss_deck(osdi, params):
     """The model's Tx loss at 2.45 GHz at every rsub and code; its Rx S33 at each code (rsub 200)."""
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = list(CONTROL_HEAD)
     results = []
     for rsub in RSUBS:
         for code in CODES:
@@ -392,14 +400,13 @@ def model_loss_deck(osdi, params):
             ".control", *osdi_lines(osdi), ".endc", ip_card(params),
             ".param rsubv=200 code=4 txon=1",
             "n1 p1 p2 p3 tsw tx={txon} code={code} rsub={rsubv}",
-            f"v1 p1 0 dc 0 ac 1 portnum 1 z0 {Z0:g}", f"v2 p2 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
-            f"v3 p3 0 dc 0 ac 1 portnum 3 z0 {Z0:g}", *control, ".end"]
+            *PORTS3, *control, ".end"]
     return "\n".join(text) + "\n", results
 
 
 def model_band_deck(osdi, params, code):
     f1, f2, n = BAND
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = list(CONTROL_HEAD)
     for mode, tx in (("tx", 1), ("rx", 0)):
         control += [f"alterparam txon={tx}", "reset", f"sp lin {n} {f1:.6g} {f2:.6g}",
                     f"wrdata band_{mode}.txt {s_names(3)}", "destroy"]
@@ -407,8 +414,7 @@ def model_band_deck(osdi, params, code):
     text = ["* model: the model's S-parameters over 2.3-2.6 GHz, Tx and Rx", ".control", *osdi_lines(osdi), ".endc",
             ip_card(params), ".param txon=1",
             f"n1 p1 p2 p3 tsw tx={{txon}} code={code} rsub={RSUB_EST}",
-            f"v1 p1 0 dc 0 ac 1 portnum 1 z0 {Z0:g}", f"v2 p2 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
-            f"v3 p3 0 dc 0 ac 1 portnum 3 z0 {Z0:g}", *control, ".end"]
+            *PORTS3, *control, ".end"]
     return "\n".join(text) + "\n", ["band_tx.txt", "band_rx.txt"]
 
 
@@ -428,9 +434,7 @@ def model_comp_deck(osdi, params):
                   f"rl{k} p2_{k} 0 50", f"rm{k} p3_{k} 0 50"]
         names.append(f"v(p2_{k})")
     lines += [f"vref eref 0 dc 0 sin(0 1 {F0:.6g})", "rref eref 0 1"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}", f"wrdata model_comp.txt v(eref) {' '.join(names)}",
-              ".endc", ".end"]
+    lines += tran_control("model_comp.txt", names)
     return "\n".join(lines) + "\n", ["model_comp.txt"]
 
 

@@ -80,8 +80,8 @@ module tektrs_ctrl #(
     if (!tx) tx_h <= 1'b0;
     else     tx_h <= 1'b1;
 
-  // The sequencer. The state bits are the outputs {exit, tx2, tx1}, so tx1 and tx2
-  // come straight from flops.
+  // The sequencer. The state bits are {exit, tx2, tx1}: tx1 comes from its flop
+  // through the dnw_ok gate, tx2 from its flop or from TX (below).
   localparam logic [2:0] RX   = 3'b000;  // both switches off
   localparam logic [2:0] ON2  = 3'b010;  // M2 on, M1 waits ENTRY_CYC
   localparam logic [2:0] ON1  = 3'b011;  // both on: Tx
