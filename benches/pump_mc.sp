@@ -31,7 +31,7 @@ Vclk  clk   0 pulse(0 {vdd} 0 200p 200p 19.8n 40n)
 * a named 0 V node, for the MIMs to ground
 Vz    nz    0 0
 
-Xp clk en vdnw ready vdd 0 tektrs_pump
+Xp clk en vdnw ready hold vdd 0 tektrs_pump
 * stand-in deep n-wells
 xrd1  vdnw dnw1 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
 cd1   dnw1 0 0.10p

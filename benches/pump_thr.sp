@@ -42,7 +42,7 @@ Vdnw  vdnw 0 pwl(0 {vlo} 20u {vlo} {20u+tramp} {vhi} {40u+tramp} {vhi} {40u+2*tr
 Vn2   xp.n2 0 pwl(0 {nlo} 20u {nlo} {20u+tramp} {nhi} {40u+tramp} {nhi} {40u+2*tramp} {nlo}
 + {42u+2*tramp} {nlo} {43u+2*tramp} {nhi})
 
-Xp clk en vdnw dnw_ok vdd 0 tektrs_pump
+Xp clk en vdnw dnw_ok dnw_hold vdd 0 tektrs_pump
 
 .control
 set num_threads=1

@@ -5,6 +5,8 @@
 * vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.41-3.43 V at every
 *         corner, whatever VDD (from its bandgap, not from VDD)
 * dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V
+* dnw_hold  M1's interlock for the controller: rises with dnw_ok and falls after it
+*         (the exit's hold; first cut of the interface: a buffered dnw_ok)
 * vdd     supply of the pump (the supply-current row counts it), vss ground
 *
 * Two latched (cross-coupled) doubler stages in series, the charge-transfer-switch
@@ -163,7 +165,7 @@ xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.29
 xl2 out dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.29} pd={2*wl+0.58} ps={2*wl+0.58}
 .ends tektrs_pump_ota
 
-.subckt tektrs_pump clk en vdnw dnw_ok vdd vss
+.subckt tektrs_pump clk en vdnw dnw_ok dnw_hold vdd vss
 
 * --- bias: about 1.2 uA at tt ------------------------------------------------------
 * 1 MOhm into a diode-connected NMOS (W/L = 2/2); the comparators' and amplifiers' tails
@@ -332,6 +334,9 @@ xio2 okb ok vdd vss tektrs_pump_inv
 * dnw_ok = ok and en
 xao  ok en okn vdd vss tektrs_pump_nand2
 xio3 okn dnw_ok vdd vss tektrs_pump_inv
+* dnw_hold: dnw_ok buffered (the interface's first cut; the exit's hold comes here)
+xdh1 dnw_ok dhb vdd vss tektrs_pump_inv
+xdh2 dhb dnw_hold vdd vss tektrs_pump_inv
 
 * --- enable and clock gating -----------------------------------------------------------
 * run is latched while clk is low (transparent then, held while clk is high), so the

@@ -23,5 +23,5 @@
 .subckt tektrs_sw p1 p2 p3 tx1 tx2 pump_en clk t0 t1 t2 dnw_ok vdd vss params: rsub=200 wellcj=0
 xrf   p1 p2 p3 g1 g2 vdnw t0 t1 t2 vss tektrs_rf rsub={rsub} wellcj={wellcj}
 xdrv  tx1 tx2 g1 g2 vdd vss tektrs_drv
-xpump clk pump_en vdnw dnw_ok vdd vss tektrs_pump
+xpump clk pump_en vdnw dnw_ok dnw_hold vdd vss tektrs_pump
 .ends tektrs_sw
