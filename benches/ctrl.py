@@ -56,7 +56,7 @@ def main():
         if "$finish called" not in out and "finish" not in out:
             raise SystemExit("ctrl: the simulation did not reach its end")
         for line in out.splitlines():
-            if line.startswith(("FAIL", "BAD")):
+            if line.startswith(("FAIL", "BAD", "info:")):
                 print(line)
         figs = dict(re.findall(r"^(\w+) = (\d+)$", out, re.M))
         names = (["ctrl_fail_n", "checks_n"] if which == "bench"

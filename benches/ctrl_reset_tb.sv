@@ -3,12 +3,12 @@
 // Every flop starts unknown (Icarus starts registers, and the kit's flop models, at
 // x) and rst_n comes up low with the supplies (the interface rules). Two power-ups,
 // each a run of its own (the second with +stopped):
-//  A  the clock running, every other input high (TX, EN, and dnw_ok as if the pump
-//     still held the wells up): reset must give tx1, tx2, pump_en and READY low at
+//  A  the clock running, every other input high (TX, EN, and dnw_ok and dnw_hold as
+//     if the pump still held the wells up): reset must give tx1, tx2, pump_en and READY low at
 //     once, with no clock edge, and hold them low;
 //  B  the clock stopped through the reset, so only the asynchronous clear acts; the
 //     clock starts a while after rst_n rises.
-// After each reset the inputs move (TX pulses, a loss of dnw_ok, EN low) and every
+// After each reset the inputs move (TX pulses, losses of dnw_ok and dnw_hold, EN low) and every
 // output is sampled each nanosecond: none may be unknown (x or z), and in reset each
 // must be low. Prints ctrl_reset_bad_n (samples with an unknown output, or with one
 // not low in reset) and ctrl_reset_samples_n.
@@ -19,11 +19,12 @@ module ctrl_reset_tb;
   localparam real TOL = 2.0;
 
   logic clk = 1'b0, clk_run = 1'b0;
-  logic rst_n = 1'bx, en = 1'bx, tx = 1'bx, dnw_ok = 1'bx;
+  logic rst_n = 1'bx, en = 1'bx, tx = 1'bx, dnw_ok = 1'bx, dnw_hold = 1'bx;
   wire  pump_en, tx1, tx2, ready;
 
   tektrs_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .tx(tx), .dnw_ok(dnw_ok),
-                   .pump_en(pump_en), .tx1(tx1), .tx2(tx2), .ready(ready));
+                   .dnw_hold(dnw_hold), .pump_en(pump_en), .tx1(tx1), .tx2(tx2),
+                   .ready(ready));
 
   always #(T / 2) if (clk_run) clk = ~clk;
 
@@ -57,7 +58,8 @@ module ctrl_reset_tb;
     rst_n = 1'b1;
   endtask
 
-  // inputs move after a reset: TX pulses, dnw_ok lost and back, EN low and back
+  // inputs move after a reset: TX pulses, dnw_ok lost and back (then with dnw_hold,
+  // 150 ns after it), EN low and back
   task automatic exercise();
     integer i;
     for (i = 0; i < 4; i++) begin
@@ -66,12 +68,14 @@ module ctrl_reset_tb;
     end
     tx = 1'b1; #(300.0);
     dnw_ok = 1'b0; #(100.0); dnw_ok = 1'b1; #(300.0);
+    dnw_ok = 1'b0; #(150.0); dnw_hold = 1'b0; #(100.0);
+    dnw_ok = 1'b1; dnw_hold = 1'b1; #(300.0);
     en = 1'b0; #(50.0); en = 1'b1; #(300.0);
     tx = 1'b0; #(400.0);
   endtask
 
   initial begin
-    en = 1'b1; tx = 1'b1; dnw_ok = 1'b1;
+    en = 1'b1; tx = 1'b1; dnw_ok = 1'b1; dnw_hold = 1'b1;
     if (!$test$plusargs("stopped")) begin
       // A: the clock running and every input high
       clk_run = 1'b1;

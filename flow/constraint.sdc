@@ -7,10 +7,12 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-# Inputs from the chip's logic (en, tx, rst_n) and from the pump's comparator
-# (dnw_ok). All are asynchronous to clk in use, each met by a synchroniser or a
-# gate; the budgets below time them as if launched by clk, half a period at most.
-set inputs [list [get_ports en] [get_ports tx] [get_ports rst_n] [get_ports dnw_ok]]
+# Inputs from the chip's logic (en, tx, rst_n) and from the pump (dnw_ok, its
+# comparator; dnw_hold, its timer). All are asynchronous to clk in use, each met by a
+# synchroniser or a gate; the budgets below time them as if launched by clk, half a
+# period at most.
+set inputs [list [get_ports en] [get_ports tx] [get_ports rst_n] [get_ports dnw_ok] \
+                 [get_ports dnw_hold]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_input_delay -clock clk -max [expr 0.5 * $period] $inputs

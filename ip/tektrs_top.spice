@@ -25,7 +25,7 @@
 .include ../build/ctrl/tektrs_ctrl.spice
 
 .subckt tektrs_top p1 p2 p3 tx en clk rst_n t0 t1 t2 ready vdd vddd vss params: rsub=200 wellcj=0
-xctrl clk rst_n en tx dnw_ok pump_en tx1 tx2 ready vddd vss tektrs_ctrl
+xctrl clk rst_n en tx dnw_ok dnw_hold pump_en tx1 tx2 ready vddd vss tektrs_ctrl
 xrf   p1 p2 p3 g1 g2 vdnw t0 t1 t2 vss tektrs_rf rsub={rsub} wellcj={wellcj}
 xdrv  tx1 tx2 g1 g2 vdd vss tektrs_drv
 xpump clk pump_en vdnw dnw_ok dnw_hold vdd vss tektrs_pump

@@ -8,7 +8,7 @@ It reads the flow's final gate netlist of tektrs_ctrl (6_final.v, the routed cel
 the clock tree and the flow's repair buffers; fill, tap and decap cells are not in it)
 and writes
 
-    .subckt tektrs_ctrl clk rst_n en tx dnw_ok pump_en tx1 tx2 ready vddd vss
+    .subckt tektrs_ctrl clk rst_n en tx dnw_ok dnw_hold pump_en tx1 tx2 ready vddd vss
 
 with one instance of each cell, VPWR and VPB on vddd, VGND and VNB on vss, and each
 cell's subcircuit copied from the kit's sky130_fd_sc_hd SPICE
@@ -26,7 +26,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "build/flow/results/sky130hd/tektrs_ctrl/base/6_final.v")
 OUT = os.path.join(ROOT, "build/ctrl/tektrs_ctrl.spice")
-PORTS = ["clk", "rst_n", "en", "tx", "dnw_ok", "pump_en", "tx1", "tx2", "ready"]
+PORTS = ["clk", "rst_n", "en", "tx", "dnw_ok", "dnw_hold", "pump_en", "tx1", "tx2", "ready"]
 SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
 SKIP = re.compile(r"sky130_fd_sc_hd__(fill|tapvpwrvgnd|decap|diode)")
 
