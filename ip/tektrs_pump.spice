@@ -4,9 +4,11 @@
 * en      enable: low stops the clock and holds dnw_ok low
 * vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.41-3.43 V at every
 *         corner, whatever VDD (from its bandgap, not from VDD)
-* dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V
-* dnw_hold  M1's interlock for the controller: rises with dnw_ok and falls after it
-*         (the exit's hold; first cut of the interface: a buffered dnw_ok)
+* dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V, and
+*         also 49-95 ns after the clock's last edge (the clock-loss detector; design
+*         runs of the pump alone at ff_hot and ss_cold) and with en
+* dnw_hold  M1's interlock for the controller: rises with dnw_ok and falls 136-274 ns
+*         after it, clock or no clock (an RC timer; design runs at ff_hot, ss_cold)
 * vdd     supply of the pump (the supply-current row counts it), vss ground
 *
 * Two latched (cross-coupled) doubler stages in series, the charge-transfer-switch
@@ -331,12 +333,61 @@ xtgf tf tok ok okb vdd vss tektrs_pump_tga
 xco  tok vref coo nb pb vdd vss tektrs_pump_cmp tw=4 wi=4 li=4 wl=4 ll=4
 xio1 coo okb vdd vss tektrs_pump_st
 xio2 okb ok vdd vss tektrs_pump_inv
-* dnw_ok = ok and en
+* dnw_ok = ok and en and the clock alive
 xao  ok en okn vdd vss tektrs_pump_nand2
-xio3 okn dnw_ok vdd vss tektrs_pump_inv
-* dnw_hold: dnw_ok buffered (the interface's first cut; the exit's hold comes here)
-xdh1 dnw_ok dhb vdd vss tektrs_pump_inv
-xdh2 dhb dnw_hold vdd vss tektrs_pump_inv
+xio3 okn oke vdd vss tektrs_pump_inv
+xaa  oke alive okan vdd vss tektrs_pump_nand2
+xio4 okan dnw_ok vdd vss tektrs_pump_inv
+
+* --- clock-loss detector: alive falls when the clock has stopped (the review of the
+* signed-off design, S1) ----------------------------------------------------------------
+* A stopped clock stops the stages; n2 and then VDNW droop by their dividers' current,
+* and dnw_ok would fall only once VDNW had drooped to its fall threshold, leaving too
+* little of the window for the exit's hold. So dnw_ok falls on the clock's loss itself,
+* while n2 still holds VDNW. Two RC ramps: cl1 charges through Rc from vdd while clk is
+* low and is reset while clk is high; cl2 the other way round. Either ramp passing its
+* Schmitt trigger's rising threshold (a fraction of VDD) means the clock has stood
+* still in one level: T_det = Rc Cc ln(1 / (1 - that fraction)), whatever VDD, so only
+* the poly and the MIM move it over the corners (a ramp charged by a bias current moved
+* it 65-187 ns over the five corners; design runs of the pump alone). A running clock
+* lets each ramp charge for 20 ns (about a fifth of VDD) before its reset. Series PMOS
+* switches, so that no current flows while a ramp is reset; with EN low the ramps are
+* held at vss (no charge, and no mid-rail input into the triggers in the off mode).
+* Rc 450 kOhm (res_high_po 0.35 x 483 um), Cc 0.2 pF (MIM 10 x 10 um).
+xenb en enb vdd vss tektrs_pump_inv
+xks1 ca1 clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkt1 cb1 enb ca1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkr1 cb1 cl1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xkn1 cl1 clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xke1 cl1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkc1 cl1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xks2 ca2 clkb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkt2 cb2 enb ca2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkr2 cb2 cl2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xkn2 cl2 clkb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xke2 cl2 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkc2 cl2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xks3 cl1 al1 vdd vss tektrs_pump_st
+xks4 cl2 al2 vdd vss tektrs_pump_st
+xal  al1 al2 alivn vdd vss tektrs_pump_nand2
+xali alivn alive vdd vss tektrs_pump_inv
+
+* --- the exit's hold: dnw_hold, M1's interlock (S1) ----------------------------------
+* dnw_hold rises with dnw_ok and falls T_hold after dnw_ok falls, with or without the
+* clock: the controller keeps M1 on until then, so that the PA, which may drive for the
+* PA-off time (120 ns) after READY falls, never meets an open M1. hd is pulled to vdd
+* while dnw_ok is high (xhp) and, once dnw_ok is low, discharged through Rh (xhs on)
+* until it passes the Schmitt trigger's falling threshold, a fraction of VDD:
+* T_hold = Rh Ch ln(1 / that fraction), whatever VDD. No current flows while dnw_ok
+* is high. In the off mode (EN low) xhe holds hd at vss.
+* Rh 475 kOhm (res_high_po 0.35 x 510 um), Ch 0.4 pF (MIM 14.1 x 14.1 um).
+xhp hd okan vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhs hm okan vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr hd hm vss sky130_fd_pr__res_high_po w=0.35 l=460
+xhe hd enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xch hd vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xsh hd hdb vdd vss tektrs_pump_st
+xih hdb dnw_hold vdd vss tektrs_pump_inv
 
 * --- enable and clock gating -----------------------------------------------------------
 * run is latched while clk is low (transparent then, held while clk is high), so the
@@ -434,9 +485,13 @@ xcw2 wb2 n1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cnw2 wb2 vss 40f
 
 * --- the stages' reservoir ---------------------------------------------------------
-* 1.0 pF from n2 to vdd (22.4 x 22.4 um), not to vss: n2 reaches 4.4 V and more with the
+* 2.0 pF from n2 to vdd (31.6 x 31.6 um), not to vss: n2 reaches 4.4 V and more with the
 * bursts, and on vdd the MIM holds n2 - VDD (the design review of the first cut, F5; the
 * first cut's output MIM held 5.05 V on vss). vdd is as quiet a return as vss for the
-* delivery steps. n2 carries the bursts; the linear stage keeps them off VDNW.
-xcn2 n2 vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* delivery steps. n2 carries the bursts; the linear stage keeps them off VDNW. Its size
+* is set by a stopped clock (S1): n2 must feed the linear stage and the dividers from
+* the clock's last edge to the end of the exit's hold (up to 95 + 274 ns). With 1.0 pF
+* and the clock stopped at n2's restart level VDNW fell to 3.18-3.30 V by the hold's
+* end; with 2.0 pF it stays at 3.39 V and more (design runs, the pump alone, ss_cold).
+xcn2 n2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .ends tektrs_pump
