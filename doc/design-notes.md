@@ -294,6 +294,25 @@ M1's Vgd, 1.90 V at ff_hot; the gate-on level (0.9 x VDD) sets most of it.
     read the same before and after. With it every mode row is met at the five corners
     (M1 1.920 V at ff_hot).
 
+29. **The exit's timers on a bias current spread 65-187 ns over the five corners**
+    (the clock-loss detector's first cut, a ramp charged by the pump's bias current;
+    design runs of the pump alone). The exit (the review of the signed-off design, S1)
+    needs dnw_ok to fall soon after the clock's loss and M1 to hold at least the
+    PA-off time after it, whatever the corner. Cause: the bias current follows the
+    process and the temperature, and the trigger's threshold VDD. Fix: both timers are
+    RC ramps on res_high_po and a MIM read by a Schmitt trigger, whose thresholds are
+    fractions of VDD, so that T = R C ln(...) moves only with the poly and the MIM:
+    the clock-loss detector 49-95 ns from the clock's last edge, the hold 136-274 ns
+    from dnw_ok's fall (design runs, the pump alone, ff_hot and ss_cold).
+30. **With the clock stopped at n2's restart level VDNW fell to 3.18-3.30 V by the
+    hold's end** (design runs of the pump alone, 1.0 pF on n2; row 3.3 V). Cause: a
+    stopped clock leaves n2's reservoir alone to feed the linear stage and both
+    dividers until the hold ends (up to 95 + 274 ns), and at the worst phase, the
+    regulator's restart, n2 holds the least charge over VDNW. Fix: n2's reservoir
+    2.0 pF (31.6 um MIM): VDNW 3.394 V at the least at ss_cold (clock stopped at 3 us;
+    3.40 V with 3 pF at the worst phase, 3.408 V at ff_hot); EN to dnw_ok 1.125 us at
+    ss_cold against 0.97 us before (3 pF took 1.28 us).
+
 ## The drawn core
 
 layout/tektrs_core.tcl draws the core in Magic from the kit's generators (nfet_01v8
