@@ -5,12 +5,12 @@
 // wells charge T_UP after pump_en rises while the clock runs, and discharge T_FALL
 // after pump_en falls (the off mode), on a forced loss, or T_DECAY after the clock
 // stops. dnw_ok is high while the wells are charged, pump_en is high (or fell under
-// T_FALL ago) and the clock is alive: it falls loss_t (60-150 ns) after the clock's
+// T_FALL ago) and the clock is alive: it falls loss_t (45-100 ns) after the clock's
 // last edge (the pump's clock-loss detector), and comes back on the first edge of a
 // clock that restarts while the wells are still charged (the harshest return). A
 // forced chatter drops dnw_ok alone for a few ns (a comparator's chatter, the wells
 // still up). dnw_hold rises with dnw_ok and falls once dnw_ok has been low hold_t
-// (130-250 ns, the pump's analog timer), clock or no clock. Each gate is a
+// (130-280 ns, the pump's analog timer), clock or no clock. Each gate is a
 // first-order lag on tx1 and tx2 with the time constants of the drawn core at ss_hot
 // (design run through drv, Rg and Rgd): tau1 = 9.6 ns (M1), tau2 = 15.1 ns (M2).
 //
@@ -71,7 +71,7 @@ module ctrl_tb;
   logic clk = 1'b0, rst_n = 1'bx, en = 1'b0, tx = 1'b0, dnw_ok, dnw_hold;
   wire  pump_en, tx1, tx2, ready;
   logic clk_run = 1'b1, force_loss = 1'b0, force_chat = 1'b0;
-  real  loss_t = 100.0, hold_t = 180.0;   // the contract: 60-150 and 130-250 ns
+  real  loss_t = 100.0, hold_t = 180.0;   // the contract: 45-100 and 130-280 ns
 
   tektrs_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .tx(tx), .dnw_ok(dnw_ok),
                    .dnw_hold(dnw_hold), .pump_en(pump_en), .tx1(tx1), .tx2(tx2),
@@ -404,12 +404,12 @@ module ctrl_tb;
     // the clock stopped with TX high: for long (the wells decay), at both ends of the
     // contract's times; for 500 ns (M1 off, dnw_ok back on the first edge); for 250 ns
     // (dnw_ok back before dnw_hold falls); for 100 ns (under the detector's time)
-    clock_stop(2000.0, 60.0, 130.0);
-    clock_stop(2000.0, 150.0, 250.0);
-    clock_stop(500.0, 60.0, 130.0);
+    clock_stop(2000.0, 45.0, 130.0);
+    clock_stop(2000.0, 100.0, 280.0);
+    clock_stop(500.0, 45.0, 130.0);
     clock_stop(500.0, 100.0, 180.0);
-    clock_stop(250.0, 60.0, 250.0);
-    clock_stop(100.0, 150.0, 130.0);
+    clock_stop(250.0, 45.0, 280.0);
+    clock_stop(100.0, 100.0, 130.0);
     // EN low while the clock is stopped with TX high, the clock back later
     tx = 1'b1; #(800.0); clk_run = 1'b0; #(30.0); en = 1'b0; #(600.0); clk_run = 1'b1;
     #(400.0); en = 1'b1; #(1500.0); tx = 1'b0; #(600.0);
@@ -423,8 +423,8 @@ module ctrl_tb;
       seed = seed + 1;
       tx = ~tx; #(w);
       r = $urandom(seed) % 100;
-      loss_t = 60.0 + ($urandom(seed) % 90);
-      hold_t = 130.0 + ($urandom(seed) % 120);
+      loss_t = 45.0 + ($urandom(seed) % 56);
+      hold_t = 130.0 + ($urandom(seed) % 151);
       if (r < 4) begin
         force_loss = 1'b1; #(3.0 + ($urandom(seed) % 200)); force_loss = 1'b0;
       end else if (r < 10) begin

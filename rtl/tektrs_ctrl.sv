@@ -4,9 +4,9 @@
 // rst_n    asynchronous reset, a pin of its own (second review, case 5)
 // en       pump enable from the chip; tx  1 = transmit, 0 = receive (asynchronous)
 // dnw_ok   the pump's "deep n-wells biased" flag (asynchronous, analog comparator;
-//          it also falls 60-150 ns after the clock's last edge, the pump's clock-loss
+//          it also falls 45-100 ns after the clock's last edge, the pump's clock-loss
 //          detector)
-// dnw_hold the pump's hold timer: rises with dnw_ok, falls 130-250 ns after dnw_ok
+// dnw_hold the pump's hold timer: rises with dnw_ok, falls 130-280 ns after dnw_ok
 //          falls, clock or no clock (an analog timer)
 // pump_en  to the pump; tx1 turns M1 on (through drv), tx2 turns M2 on
 // ready    the PA may drive P1 only while it is high
@@ -36,8 +36,8 @@
 //    between edges too, is caught by live_m's clear and takes the whole exit; READY
 //    stays low until the sequencer has been through RX and re-entered.
 //  - Interlock (first review, R3, as S1 leaves it): tx1 = M1's state & arm & dnw_hold,
-//    gates, so a stopped clock cannot hold M1 on beyond dnw_hold's fall (130-250 ns
-//    after dnw_ok's, itself 60-150 ns after the clock's last edge). arm is set as the
+//    gates, so a stopped clock cannot hold M1 on beyond dnw_hold's fall (130-280 ns
+//    after dnw_ok's, itself 45-100 ns after the clock's last edge). arm is set as the
 //    sequencer enters ON1 and cleared at once while dnw_hold is low: once dnw_hold
 //    has fallen, M1 stays off until the sequencer has been through RX and re-entered,
 //    even if the clock and dnw_ok come back first.
