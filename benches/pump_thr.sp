@@ -1,6 +1,8 @@
 tektrs pump_thr: the pump's four thresholds, from a slow ramp of VDNW and of n2
 * The pump alone (tektrs_pump), EN high, the clock held low, so the stages stand still
-* and only the comparators move. The pump regulates its stage output n2 by clock
+* and only the comparators move. The held clock also holds dnw_ok low (its clock-loss
+* detector: dnw_ok = ok and en and the clock alive), so the ramps read dnw_ok's
+* comparator at its latched output ok, the node that dnw_ok follows. The pump regulates its stage output n2 by clock
 * gating and VDNW by a linear stage from n2, both against its bandgap reference; dnw_ok
 * watches VDNW. The bench drives both nodes: VDNW from a source on the pump's output,
 * n2 from a source on that inner node, each with a slow ramp up and back down, together
@@ -10,11 +12,13 @@ tektrs pump_thr: the pump's four thresholds, from a slow ramp of VDNW and of n2
 * first cut, F1):
 *   stop_v       run falls (the stop comparator, n2 rising): the clock stops
 *   restart_v    run rises (the restart comparator, n2 falling): the clock restarts
-*   ok_rise_v    dnw_ok rises (VDNW rising)
-*   ok_fall_v    dnw_ok falls (VDNW falling): READY must not stay high under 3.3 V
+*   ok_rise_v    ok rises (VDNW rising): dnw_ok may rise
+*   ok_fall_v    ok falls (VDNW falling): dnw_ok falls; READY must not stay high under
+*                3.3 V
 * A threshold that the ramp never crosses makes its measure fail and voids the run.
-* Then VDNW steps back up to 3.7 V, dnw_ok rises, and EN falls (EN low must hold dnw_ok
-* low whatever VDNW is):
+* Then VDNW steps back up to 3.7 V, the clock runs from 248.84 us to 251.1 us (n2 is held
+* over the stop, so the stages stay gated off), dnw_ok rises, and EN falls at 250 us
+* with the clock still running (EN low must hold dnw_ok low whatever VDNW is):
 *   ok_en_low_v  |dnw_ok| 1 us after EN falls (row: at most 0.1 V)
 *   idd_off_ua   mean current from vdd with EN low, the clock stopped
 *   vbg_v        the bandgap's output, for the record
@@ -35,7 +39,8 @@ tektrs pump_thr: the pump's four thresholds, from a slow ramp of VDNW and of n2
 
 Vdd   vdd  0 {vdd}
 Ven   en   0 pwl(0 {vdd} {50u+2*tramp} {vdd} {50u+2*tramp+1n} 0)
-Vclk  clk  0 0
+* the clock: 57 pulses of 40 ns from 248.84 us, resting low from 251.1 us
+Vclk  clk  0 pulse(0 {vdd} 248.84u 200p 200p 19.8n 40n 57)
 Vdnw  vdnw 0 pwl(0 {vlo} 20u {vlo} {20u+tramp} {vhi} {40u+tramp} {vhi} {40u+2*tramp} {vlo}
 + {42u+2*tramp} {vlo} {43u+2*tramp} {vhi})
 * the inner node n2 (the stage output), on the same time points
@@ -50,7 +55,7 @@ set num_threads=1
 * across an input edge let a latch (the regulation's, or dnw_ok's hysteresis) land in
 * its other state or stall half-way (design runs of round 2).
 option method=gear reltol=1e-4 trtol=1
-save v(vdd) v(vdnw) v(xp.n2) v(dnw_ok) v(xp.run) v(en) i(vdd) v(xp.vbg)
+save v(vdd) v(vdnw) v(xp.n2) v(dnw_ok) v(xp.ok) v(xp.run) v(en) i(vdd) v(xp.vbg)
 tran 20n 256u 0 50n
 
 * the measures write into meas.log in the run folder; only the figures are printed
@@ -58,15 +63,15 @@ tran 20n 256u 0 50n
 let vh = v(vdd)[0]/2
 meas tran stop    find v(xp.n2) when v(xp.run)=$&vh fall=1 td=10u >> meas.log
 meas tran restart find v(xp.n2) when v(xp.run)=$&vh rise=1 td=10u >> meas.log
-meas tran okr     find v(vdnw) when v(dnw_ok)=$&vh rise=1 td=10u >> meas.log
-meas tran okf     find v(vdnw) when v(dnw_ok)=$&vh fall=1 td=10u >> meas.log
-* EN low: EN falls at 250 us (50 us + 2 tramp), dnw_ok having risen again 7 us before (a measure
-* that fails, and voids the run, if it hasn't)
+meas tran okr     find v(vdnw) when v(xp.ok)=$&vh rise=1 td=10u >> meas.log
+meas tran okf     find v(vdnw) when v(xp.ok)=$&vh fall=1 td=10u >> meas.log
+* EN low: EN falls at 250 us (50 us + 2 tramp), dnw_ok having risen with the clock
+* about 1 us before (a measure that fails, and voids the run, if it hasn't)
 let ten = 250u
 let tl1 = ten + 1u
 let tl2 = ten + 2u
 let tl3 = ten + 6u
-meas tran okr2 when v(dnw_ok)=$&vh rise=2 td=10u >> meas.log
+meas tran okr2 when v(dnw_ok)=$&vh rise=1 td=10u >> meas.log
 meas tran okl  find v(dnw_ok) at=$&tl1 >> meas.log
 meas tran ioff avg i(vdd) from=$&tl2 to=$&tl3 >> meas.log
 meas tran vbg0 find v(xp.vbg) at=10u >> meas.log

@@ -2,9 +2,10 @@
 *
 * clk     25 MHz pump clock from the pins
 * en      enable: low stops the clock and holds dnw_ok low
-* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.41-3.43 V at every
-*         corner, whatever VDD (from its bandgap, not from VDD)
-* dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V, and
+* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.42-3.45 V (tt,
+*         ss_cold, the pump bench), whatever VDD (from its bandgap, not from VDD)
+* dnw_ok  high once VDNW has passed about 3.38 V (3.366-3.390 V over tt, ss_cold and
+*         ff_hot); falls again at about 3.34 V (3.332-3.354 V), and
 *         also 49-95 ns after the clock's last edge (the clock-loss detector; design
 *         runs of the pump alone at ff_hot and ss_cold) and with en
 * dnw_hold  M1's interlock for the controller: rises with dnw_ok and falls 136-274 ns
@@ -61,9 +62,10 @@
 * clock: two comparators on a divider on n2 and a latch stop the clock as n2 passes
 * 4.09 V and restart it under 3.94 V (tt; 4.07-4.09 V and 3.90-3.94 V over the corners;
 * signoff sim ... pump_thr). A linear stage (an amplifier against vref, a 5 V cascode and
-* a PMOS mirror from n2) holds VDNW at 3.41-3.43 V from n2, with 1.5 pF on VDNW: the
+* a PMOS mirror from n2) holds VDNW at 3.42-3.45 V from n2, with 1.5 pF on VDNW: the
 * bursts stay on n2. dnw_ok: a third comparator on a divider on VDNW against vref, its
-* hysteresis by switching its tap.
+* hysteresis by switching its tap (about 23 mV at VDNW; the review of the signed-off
+* design, S3).
 *
 * Why the window is fixed and low: the well junction rows of tx_comp (p-well to DNW and
 * DNW to substrate at 18 dBm, floor and top starts; max 5.0 V, the kit's documented
@@ -77,8 +79,8 @@
 * 4.43, 4.54 V at ss_hot (signoff sim ... tx_comp, on the drawn core's extraction, its
 * top start at 3.5 V; round-2 design runs). The window sits as low as the floor allows:
 * the bias row (at least 3.3 V from 2 us after EN) and dnw_ok's fall (at least 3.3 V,
-* also in 30 mismatch samples): the fall reads 3.351-3.377 V over the five corners and
-* 3.331 V at the least in 30 samples (ss_cold); the rise 3.360-3.386 V, under VDNW.
+* also in 30 mismatch samples), with dnw_ok's hysteresis and READY's margin between
+* the fall and VDNW (the divider on VDNW, below).
 *
 * Every comparison sits at about 0.88 V, so the comparators, the amplifiers and the
 * logic are 1.8 V devices; only the stages and the linear stage's cascode and mirror see
@@ -155,6 +157,26 @@ xl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.29
 xn2 out o1 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp2 out pb vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tektrs_pump_cmp
+
+* comparator for dnw_ok: out high when a > b. Stage 1 as in tektrs_pump_cmp; its second
+* stage is a PMOS like the loads (the same length, half the width) on o1 into an NMOS
+* sink of a quarter of the tail (from nb: 0.6 uA per um of width at l = 2), so that it
+* trips near where o1 balances the diode side dl rather than at an NMOS threshold that
+* moves with VDD, and it needs no pb. Design runs of pump_rdy at tt, ss_cold and ff_hot:
+* the rise stands at 3.835-3.837 x vref (with tektrs_pump_cmp, pair and loads 4/4,
+* 3.830-3.835 x vref): either tracks the reference; the spread of VDNW's margin over
+* the corners lies in the linear stage (below). On the bench's ramp (5.6 mV/us at
+* VDNW) the comparator adds 12-14 mV at VDNW to the taps' hysteresis: o1 passes the
+* second stage's trip slowly.
+.subckt tektrs_pump_cmpk a b out nb vdd vss tw=4 wi=8 li=8 wl=4 ll=8
+xt  tl nb vss vss sky130_fd_pr__nfet_01v8 l=2 w={tw} ad={tw*0.29} as={tw*0.29} pd={2*tw+0.58} ps={2*tw+0.58}
+xm1 dl b tl vss sky130_fd_pr__nfet_01v8 l={li} w={wi} ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}
+xm2 o1 a tl vss sky130_fd_pr__nfet_01v8 l={li} w={wi} ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}
+xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.29} pd={2*wl+0.58} ps={2*wl+0.58}
+xl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.29} pd={2*wl+0.58} ps={2*wl+0.58}
+xp2 out o1 vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl/2} ad={wl*0.145} as={wl*0.145} pd={wl+0.58} ps={wl+0.58}
+xn2 out nb vss vss sky130_fd_pr__nfet_01v8 l=2 w={tw/4} ad={tw*0.0725} as={tw*0.0725} pd={tw/2+0.58} ps={tw/2+0.58}
+.ends tektrs_pump_cmpk
 
 * transconductance amplifier, one stage: out rises when inp > inn. NMOS pair (wi/li),
 * PMOS mirror load (wl/ll), tail mirrored from nb (0.6 uA per um of tw). Its output is a
@@ -247,26 +269,36 @@ xrn2 vrn vss vss sky130_fd_pr__res_high_po w=0.35 l=720
 xcrn vrn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * --- divider on VDNW: 4028 um of res_high_po at w 0.69 (about 2 MOhm, 1.7 uA) -------
-* taps as fractions of VDNW (segments from the bottom 1015.3, 34.9, 0.5, 2977.2 um):
-*   treg = 0.2521 VDNW, the linear stage's input: 3.50 V by the ratio at vref 0.884 V;
-*        the runs hold VDNW at 3.41-3.43 V (a systematic offset of the linear stage,
-*        about 20 mV at treg, computed from the two, not measured at the node)
-*   tk   = 0.2607 VDNW, dnw_ok's rising tap: 3.389 V by the ratio, 3.386 V at tt
-*   tf   = 0.2609 VDNW, its falling tap, 1 mV lower by the ratio: 3.377 V at tt; the
-*        rest of the 9 mV between rise and fall is the comparator's and the Schmitt
-*        trigger's (ok_rise_v, ok_fall_v; signoff sim ... pump_thr --corner tt)
-* Both of dnw_ok's thresholds sit between the 3.3 V floor and VDNW: the fall 3.351 V at
-* ss_cold, the least of the five corners, 3.331 V at the least in 30 samples there
-* (sigma 9 mV) and 3.357 V at tt; the rise at most 3.408 V in 30 samples at tt, 15 mV
-* under that corner's least VDNW, 3.422 V (signoff sim ... pump_thr --samples 30, pump).
+* taps as fractions of VDNW (segments from the bottom 1011.75, 38.45, 6.0, 2971.8 um):
+*   treg = 0.2512 VDNW, the linear stage's input: 3.52 V by the ratio at vref 0.883 V;
+*        VDNW settles about 80 mV lower, at 3.420-3.436 V (its least from 2 us after
+*        EN over tt, ss_cold, ff_hot; vdnw_set_v, pump_rdy): the linear stage's offset
+*   tk   = 0.2607 VDNW, dnw_ok's rising tap: 3.390 V at tt (ok_rise_v)
+*   tf   = 0.2622 VDNW, its falling tap: 3.354 V at tt (ok_fall_v). The taps alone give
+*        about 23 mV of hysteresis at VDNW (an op of the pump at tt with VDNW held at
+*        3.5 V, design run); on the ramp the comparator adds 12-14 mV: 34-36 mV over
+*        tt, ss_cold, ff_hot (ok_hyst_v; signoff sim ... pump_rdy --corner <each>)
+* The window, from the bottom (the review of the signed-off design, S3): dnw_ok's fall
+* at least 3.3 V in every sample, its rise 20 mV and more above it by the taps, VDNW at
+* least 20 mV above the rise in every sample (else READY may never rise, or chatter in
+* VDNW's ripple), and VDNW under the 3.5 V top that tx_comp judges. Over tt, ss_cold and
+* ff_hot the fall reads 3.332-3.354 V, the rise 3.366-3.390 V, and VDNW less the rise
+* 41-53 mV (ff_hot the least); in 30 samples at ff_hot the margin reads 27.6 mV at the
+* least (sigma 7.8 mV) and the fall 3.328 V (signoff sim ... pump_rdy --samples 30).
+* The fall's sigma, 8.0 mV, is mostly vref's (2.1 mV, 3.8 times at VDNW), which moves
+* VDNW and both thresholds together; the margin's is the linear stage's and the
+* comparator's own. The set point stands where the top allows: VDNW 3.468 V at the most
+* in 30 samples at ff_cold (dnw_window_mismatch, signoff sim ... pump_mc).
 * speed-up capacitors, 0.5 pF across the top segment (15.8 x 15.8 um) and 1.24 pF under
 * treg (24.9 x 24.9 um): treg follows VDNW's fast steps at once, not through the string
 * (the first cut's taps lagged VDNW by about 70 ns through the string's own poly
-* capacitance; the design notes, failure 8)
-xe0 treg vss vss sky130_fd_pr__res_high_po w=0.69 l=1015.3
-xe1 tk treg vss  sky130_fd_pr__res_high_po w=0.69 l=34.9
-xe2 tf tk vss    sky130_fd_pr__res_high_po w=0.69 l=0.5
-xe3 vdnw tf vss  sky130_fd_pr__res_high_po w=0.69 l=2977.2
+* capacitance; the design notes, failure 8). Their fast ratio must not fall under the
+* string's ratio: the gate capacitance of the linear stage's amplifier on treg and of
+* dnw_ok's comparator on the taps counts with the 1.24 pF (the linear stage, below).
+xe0 treg vss vss sky130_fd_pr__res_high_po w=0.69 l=1011.75
+xe1 tk treg vss  sky130_fd_pr__res_high_po w=0.69 l=38.45
+xe2 tf tk vss    sky130_fd_pr__res_high_po w=0.69 l=6.0
+xe3 vdnw tf vss  sky130_fd_pr__res_high_po w=0.69 l=2971.8
 xce3 vdnw treg sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xce0 treg vss  sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
 
@@ -293,14 +325,26 @@ xcs0 ts vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * amplifier) into a 5 V PMOS mirror from n2, 1 : 5 (1/2 diode, 5/2 output), both in an
 * n-well on n2. VDNW high: treg above vref, less current in the cascode, less in the
 * mirror. The output carries the divider's (about 1.7 uA) and the wells' leakage.
+* Its offset is mostly systematic: the pair must be unbalanced by the mirror diode's
+* share of the output (a fifth of about 1.7 uA) over its gm, about 20 mV at treg (VDNW
+* 3.42-3.44 V against 3.52 V by the ratio), and that share's mismatch (the mirror, the
+* tail) makes most of VDNW's spread against vref in the samples: 9 mV of sigma at
+* ff_hot (0.26%; VDNW's own 12 mV with vref's 0.23%; 30 samples of pump_rdy, design
+* runs). Over the corners VDNW's least moves by 0.35% against vref (3.883-3.896 x vref,
+* pump_rdy at tt, ss_cold, ff_hot). A 1 : 10 mirror and a 16/4 pair cut the offset
+* about threefold but not its spread over the corners (design runs). The pair and loads stay 4/4: at 8/8 their gate capacitance on treg
+* (about 0.4 pF more, an estimate) pulled the divider's fast ratio under its DC ratio,
+* and VDNW's start overshoot settled late: 3.471 V at 2 us after EN at ss_cold against
+* 3.418 V (signoff sim ... pump --corner ss_cold, design runs; the design notes).
 xlo  treg vref oe nb vdd vss tektrs_pump_ota tw=8 wi=4 li=4 wl=4 ll=4
 xcas vg vdd oe vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmpd vg vg n2 n2 sky130_fd_pr__pfet_g5v0d10v5 l=2 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmpp vdnw vg n2 n2 sky130_fd_pr__pfet_g5v0d10v5 l=2 w=5 ad=3 as=3 pd=11.2 ps=11.2
-* 1.5 pF on VDNW (27.4 x 27.4 um): VDNW is 3.43 V at the most, so this MIM may sit on
+* 1.5 pF on VDNW (27.4 x 27.4 um): VDNW is 3.47 V at the most, so this MIM may sit on
 * vss (the kit's documented range 5.0 V; the design review of the first cut, F5). VDNW's
 * ripple from the first stop on: 0.05 V at tt, 0.02-0.10 V over the corners (ripple_v,
-* signoff sim ... pump); the deep n-wells hold 3.41-3.43 V from 2 us after EN (vdnw_v)
+* signoff sim ... pump, round 2); the deep n-wells hold 3.420-3.453 V from 2 us after
+* EN at tt and ss_cold (vdnw_v, signoff sim ... pump, design runs of the window for S3)
 xcv  vdnw vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * --- regulation of n2: run high while the pump may run ------------------------------
@@ -321,16 +365,18 @@ xlr1 above runx run vdd vss tektrs_pump_nor2
 xlr2 below run runx vdd vss tektrs_pump_nor2
 
 * --- dnw_ok comparator: ok high while VDNW is above its threshold ----------------------
-* ok = 0 compares the rising tap, ok = 1 the falling tap. Tail 2.4 uA (tw = 4), pair and
-* loads 4/4 (4 x the area of the regulation comparators': 0.84 and 1.5 mV a device), as
-* its fall sits 50-80 mV over the 3.3 V floor and an offset at the tap counts 3.8 times
-* at VDNW: in 30 samples the fall's sigma is 9.0 mV at ss_cold, 9.1 mV at tt (signoff
-* sim ... pump_thr --samples 30). Its taps reach it through the low-threshold analog
-* switches (tektrs_pump_tga): at about 0.87 V the plain transmission gate barely
-* conducts at ss_cold. They carry no current at DC, so READY's thresholds stay accurate.
+* ok = 0 compares the rising tap, ok = 1 the falling tap. tektrs_pump_cmpk, tail 2.4 uA
+* (tw = 4), pair 8/4 (0.59 mV a device by the kit's Vt mismatch), loads 4/8 (1.0 mV a
+* device, counted at about a third: their gm against the pair's): an offset at the tap
+* counts 3.8 times at VDNW. In 30 samples at ff_hot the rise's sigma against vref is
+* 4.4 mV at VDNW (0.13%; pump_rdy --samples 30, design runs). A pair of 8/8 put its gate
+* capacitance on the falling tap and slowed VDNW's settling from the start, as the
+* linear stage's larger pair did (the design notes). Its taps reach it through the
+* low-threshold analog switches (tektrs_pump_tga): at about 0.87 V the plain
+* transmission gate barely conducts at ss_cold. They carry no current at DC, so READY's thresholds stay accurate.
 xtgk tk tok okb ok vdd vss tektrs_pump_tga
 xtgf tf tok ok okb vdd vss tektrs_pump_tga
-xco  tok vref coo nb pb vdd vss tektrs_pump_cmp tw=4 wi=4 li=4 wl=4 ll=4
+xco  tok vref coo nb vdd vss tektrs_pump_cmpk tw=4 wi=8 li=4 wl=4 ll=8
 xio1 coo okb vdd vss tektrs_pump_st
 xio2 okb ok vdd vss tektrs_pump_inv
 * dnw_ok = ok and en and the clock alive
