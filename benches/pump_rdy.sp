@@ -24,6 +24,12 @@ tektrs pump_rdy: READY from EN and dnw_ok's thresholds, in one sample (S3)
 *   ok_hyst_v      ok_rise_v less ok_fall_v: the taps' hysteresis
 *   vdnw_margin_v  vdnw_set_v less ok_rise_v
 * A threshold that the ramp does not cross makes its measure fail and voids the run.
+* The ramp rate: a ramp four times slower (1.4 mV/us) reads the rise 4.3 mV lower and
+* the fall 4.7 mV higher at tt (hysteresis 26.9 against 35.9 mV; the taps alone give
+* about 23 mV at DC; design run of this deck with tramp = 200u): this ramp errs on the
+* safe side for the fall's row and the margin's. The first part's largest step is
+* 20 ns (the pump's clock edges bound it there); 2 ns gave the same figures within
+* 0.1 mV at tt (design runs), at 85 s a run against 53 s.
 
 .include ../ip/tektrs_pump.spice
 

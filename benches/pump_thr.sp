@@ -22,10 +22,14 @@ tektrs pump_thr: the pump's four thresholds, from a slow ramp of VDNW and of n2
 *   ok_en_low_v  |dnw_ok| 1 us after EN falls (row: at most 0.1 V)
 *   idd_off_ua   mean current from vdd with EN low, the clock stopped
 *   vbg_v        the bandgap's output, for the record
-* The ramp rate: against ramps four times slower (400 us each way) every threshold
-* reads within 2 mV at tt (stop -1.5, restart +2.0, ok_rise -1.1, ok_fall +1.4 mV; a
-* design run of this deck with tramp = 400u, signoff sim ... pump_thr --corner tt). The
-* slower ramp was not run at the other corners nor in the mismatch samples.
+* The ramp rate: against ramps four times slower (400 us each way) the regulation's
+* thresholds read within 2 mV at tt (stop -1.5, restart +2.0 mV; a design run of round 2
+* with tramp = 400u). dnw_ok's present comparator (tektrs_pump_cmpk) moves more: on
+* pump_rdy's ramp made four times slower (1.4 against 5.6 mV/us) its rise reads 4.3 mV
+* lower and its fall 4.7 mV higher at tt (hysteresis 26.9 against 35.9 mV; design run):
+* the ramp puts the fall lower and the rise higher than a slower change of VDNW would,
+* the safe side for the fall's row and READY's margin. The slower ramps were not run at
+* the other corners nor in the mismatch samples.
 * A DC sweep can't give them: with hysteresis the DC solution jumps between the two
 * stable states (the design notes, failure 11).
 

@@ -54,7 +54,7 @@
 * 1 pF flying capacitors the pump took 1.08 us to 3.3 V at ss_cold without these
 * diodes, 0.80 us with them (design runs, the pump alone). EN to both deep n-wells at
 * 3.3 V: 0.84 us at ss_cold, 0.55 us at tt, 0.41-0.42 us at ff (budget 1 us); EN to
-* READY 1.02 us at ss_cold, 0.73 us at tt (t_33_us, t_ok_us; signoff sim ... pump).
+* READY 1.41 us at ss_cold, 0.95 us at tt (t_33_us, t_ok_us; signoff sim ... pump).
 *
 * Regulation (design review R2), round 2: a window that does not move with VDD. A
 * bandgap on the kit's PNP (vbg 1.220-1.227 V over the five corners) gives two
@@ -283,12 +283,14 @@ xcrn vrn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * least 20 mV above the rise in every sample (else READY may never rise, or chatter in
 * VDNW's ripple), and VDNW under the 3.5 V top that tx_comp judges. Over tt, ss_cold and
 * ff_hot the fall reads 3.332-3.354 V, the rise 3.366-3.390 V, and VDNW less the rise
-* 41-53 mV (ff_hot the least); in 30 samples at ff_hot the margin reads 27.6 mV at the
-* least (sigma 7.8 mV) and the fall 3.328 V (signoff sim ... pump_rdy --samples 30).
-* The fall's sigma, 8.0 mV, is mostly vref's (2.1 mV, 3.8 times at VDNW), which moves
+* 41-53 mV (ff_hot the least); in 30 samples at tt, ss_cold and ff_hot the margin reads
+* 32.5, 40.0 and 27.6 mV at the least (sigma 8-9 mV), the fall 3.338, 3.316 and 3.328 V,
+* the hysteresis 35.2, 33.8 and 35.7 mV (signoff sim ... pump_rdy --samples 30 -j 2).
+* The fall's sigma, 7-8 mV, is mostly vref's (2 mV, 3.8 times at VDNW), which moves
 * VDNW and both thresholds together; the margin's is the linear stage's and the
-* comparator's own. The set point stands where the top allows: VDNW 3.468 V at the most
-* in 30 samples at ff_cold (dnw_window_mismatch, signoff sim ... pump_mc).
+* comparator's own. The set point stands where the top allows: the deep n-wells at
+* 3.474 V at the most in 30 samples at ss_cold, 3.468 V at ff_cold (dnw_window_mismatch,
+* signoff sim ... pump_mc --samples 30).
 * speed-up capacitors, 0.5 pF across the top segment (15.8 x 15.8 um) and 1.24 pF under
 * treg (24.9 x 24.9 um): treg follows VDNW's fast steps at once, not through the string
 * (the first cut's taps lagged VDNW by about 70 ns through the string's own poly
@@ -332,10 +334,11 @@ xcs0 ts vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * ff_hot (0.26%; VDNW's own 12 mV with vref's 0.23%; 30 samples of pump_rdy, design
 * runs). Over the corners VDNW's least moves by 0.35% against vref (3.883-3.896 x vref,
 * pump_rdy at tt, ss_cold, ff_hot). A 1 : 10 mirror and a 16/4 pair cut the offset
-* about threefold but not its spread over the corners (design runs). The pair and loads stay 4/4: at 8/8 their gate capacitance on treg
-* (about 0.4 pF more, an estimate) pulled the divider's fast ratio under its DC ratio,
-* and VDNW's start overshoot settled late: 3.471 V at 2 us after EN at ss_cold against
-* 3.418 V (signoff sim ... pump --corner ss_cold, design runs; the design notes).
+* about threefold but not its spread over the corners (design runs). The pair and
+* loads stay 4/4: at 8/8 their gate capacitance on treg (about 0.4 pF more, an
+* estimate) pulled the divider's fast ratio under its DC ratio, and VDNW's start
+* overshoot settled late: 3.471 V at 2 us after EN at ss_cold against 3.418 V (signoff
+* sim ... pump --corner ss_cold, design runs; the design notes).
 xlo  treg vref oe nb vdd vss tektrs_pump_ota tw=8 wi=4 li=4 wl=4 ll=4
 xcas vg vdd oe vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmpd vg vg n2 n2 sky130_fd_pr__pfet_g5v0d10v5 l=2 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -373,7 +376,8 @@ xlr2 below run runx vdd vss tektrs_pump_nor2
 * capacitance on the falling tap and slowed VDNW's settling from the start, as the
 * linear stage's larger pair did (the design notes). Its taps reach it through the
 * low-threshold analog switches (tektrs_pump_tga): at about 0.87 V the plain
-* transmission gate barely conducts at ss_cold. They carry no current at DC, so READY's thresholds stay accurate.
+* transmission gate barely conducts at ss_cold. They carry no current at DC, so READY's
+* thresholds stay accurate.
 xtgk tk tok okb ok vdd vss tektrs_pump_tga
 xtgf tf tok ok okb vdd vss tektrs_pump_tga
 xco  tok vref coo nb vdd vss tektrs_pump_cmpk tw=4 wi=8 li=4 wl=4 ll=8

@@ -206,9 +206,11 @@ up to 1.19 V for the first edges (no RF is allowed then).
 | Figure | tt | worst | Run |
 |---|---|---|---|
 | EN to both deep n-wells at 3.3 V | 0.55 us | 0.84 us (ss_cold) | pump |
-| EN to READY, TX high, discharged pump | 831 ns | 1151 ns (ss_cold) | mode (the pump bench: 0.73 / 1.02 us) |
-| Deep n-well bias from 2 us after EN | 3.42-3.43 V | 3.406-3.431 V over the corners | pump |
-| dnw_ok rises / falls at VDNW | 3.386 / 3.377 V | fall 3.351 V (ss_cold), 3.331 V in 30 samples | pump_thr |
+| EN to READY, TX high, discharged pump | 831 ns | 1151 ns (ss_cold) | mode, before the S3 window (the pump bench now: 0.95 / 1.41 us) |
+| Deep n-well bias from 2 us after EN | 3.437-3.453 V | 3.420-3.452 V (ss_cold); 3.397-3.474 V in 30 samples at ss_cold and ff_cold | pump, pump_mc |
+| dnw_ok rises / falls at VDNW | 3.390 / 3.354 V | fall 3.332 V (ss_cold), 3.316 V in 30 samples there | pump_thr, pump_rdy |
+| dnw_ok's hysteresis (rise less fall, 5.6 mV/us ramp) | 35.9 mV (about 23 mV by its taps) | 33.8 mV in 30 samples (ss_cold) | pump_rdy |
+| VDNW settled less dnw_ok's rise (READY's margin) | 46 mV | 41 mV (ff_hot); 27.6 mV in 30 samples there | pump_rdy |
 | TX rising to READY | 130.7 ns | 131.1 ns (ss_hot) | mode |
 | TX rising to S21 settled within 0.1 dB | 104.1 ns | 110.6 ns (ss_hot) | mode |
 | TX falling to READY falling | 1.48 ns | 1.76 ns (ss_cold) | mode |
@@ -232,8 +234,10 @@ flying node's 5 V PMOS transfer and NMOS recharge switches take their gates from
 stage's other flying node or from a small gate doubler, so they switch with the full
 VDD and drop no threshold. The stages' reservoir n2 is regulated by gating the clock
 between 3.90 and 4.09 V; a linear stage, referenced to an on-chip bandgap, holds the
-deep n-well bias at 3.41-3.43 V at every corner. dnw_ok comes from a comparator on the
-bias with hysteresis.
+deep n-well bias at 3.42-3.45 V (tt, ss_cold). dnw_ok comes from a comparator on the
+bias with about 23 mV of hysteresis from its taps; VDNW stands at least 20 mV above its
+rise, and its fall at least 3.3 V, in every mismatch sample at tt, ss_cold and ff_hot
+(pump_rdy, design runs), so READY rises in every sample.
 
 ## The Verilog-A model
 

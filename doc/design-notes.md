@@ -87,6 +87,17 @@ falls at 3.35-3.38 V (pump_thr at the five corners; the least fall 3.331 V in 30
 samples at ss_cold). The pump's PMOS share one n-well a stage, held by a small
 rectifier at the stage input + VDD (the design review of the first cut, F7).
 
+Round 3 (the review of the signed-off design, S3): READY in every mismatch sample.
+The divider's taps now give dnw_ok about 23 mV of hysteresis (6 um of poly between the
+rising and the falling tap; 34-36 mV on pump_rdy's 5.6 mV/us ramp with the
+comparator's own), treg's tap sets VDNW about 12 mV higher, and dnw_ok's comparator
+has a second stage matched to its loads (tektrs_pump_cmpk, pair 8/4). pump_rdy, one
+transient a sample (the pump from EN with a discharged pump, dnw_ok rising, then VDNW
+forced through a slow ramp down and up), at tt, ss_cold and ff_hot, nominal: VDNW
+settled (its least from 2 us after EN) 3.436, 3.420, 3.421 V; rise 3.390, 3.366,
+3.380 V; fall 3.354, 3.332, 3.344 V; VDNW less the rise 46, 53, 41 mV. In 30 samples at
+each corner: the review table, section "Review of the signed-off design", S3.
+
 Round 1 (the first cut and the review of it): a ratiometric window on a 3.6 MOhm
 divider against VDD/2, stop 2.4 x VDD, restart 2.3 x VDD, dnw_ok up at 2.1 x VDD and
 down at 2.06 x VDD; 4 pF output MIM and 2 kOhm to vdnw. Its design runs:
@@ -387,12 +398,54 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   0 V stopped at 0.22 ns with 'timestep too small' on M1's p-well (design run at
   ss_cold, the first cut). The product never does it: READY waits for dnw_ok, and
   the mode bench's PA obeys READY; a PA that broke the rule is not simulated.
-- The margin between VDNW (3.41-3.43 V) and dnw_ok's rise (3.36-3.39 V) is 15-46 mV
-  over the corners; in a mismatch sample whose rise came above VDNW, READY would never
-  rise. No row judges READY's rise in the samples (pump_mc runs 5 us, under EN to
-  READY); the samples' least VDNW (3.383 V) and their dnw_ok thresholds are judged
-  apart.
+- VDNW's set point moves by 0.35% against vref over tt, ss_cold and ff_hot and by a
+  sigma of 0.26% in the samples: the linear stage's systematic offset (the mirror
+  diode's share of the output over the amplifier's gm, about 20 mV at treg). READY's
+  margin is met in every sample (pump_rdy), but the window between the 3.3 V floor and
+  the 3.5 V top is spent on it; a linear stage with more loop gain would give some back.
+- EN to READY in the pump bench grew from 1.16 to 1.41 us at ss_cold (0.95 us at tt)
+  with the S3 window, while EN to both wells at 3.3 V stayed 0.98 us: not yet
+  studied (dnw_ok's comparator leaving its rest, or VDNW nearing its set point more
+  slowly); the mode bench's row (2 us) was not rerun in part thr.
 - The controller's flow GDS is not run through KLayout's DRC deck (the flow's own
   router DRC is clean); it has 16 hold buffers from the fast corner.
 - The supply current with EN low (13-22 uA) is over the architecture's 10 uA budget
   for the comparator and divider (failure 20).
+
+## Failures met in part thr (READY in every mismatch sample, S3)
+
+- **pump_thr voided at every corner once the clock-loss detector came in**: the bench
+  holds the clock low, dnw_ok now falls on the clock's loss, so dnw_ok never rose and
+  its measures failed (signoff sim ... pump_thr --corner tt). Cause: the bench read
+  dnw_ok, which the clock-loss detector gates. Fix: the ramps read the comparator's
+  latched output ok, which dnw_ok follows, and the clock runs from 248.84 to 251.1 us,
+  so that dnw_ok rises before EN falls and the EN-low row is judged with the clock
+  running (22 s a run at tt).
+- **VDNW's margin over dnw_ok's rise spread 27-52 mV over tt, ss_cold and ff_hot, and
+  the comparator's NMOS second stage was blamed** (a trip at an NMOS threshold, which
+  moves with VDD): a comparator with a PMOS second stage matched to its loads left the
+  spread as it was. Cause: either comparator's rise tracks vref within 0.13% at the
+  three corners (3.830-3.835 and 3.835-3.837 x vref); the spread is the linear stage's,
+  whose VDNW settled at 3.867-3.890 x vref then (the amplifier at 8/8; pump_rdy design runs). Its offset is the
+  mirror diode's share of the output over the amplifier's gm; a 1 : 10 mirror and a
+  16/4 pair cut it about threefold but not its spread over the corners. Fix: none at
+  the cause in this part; the set point and the taps are placed around it (VDNW less
+  the rise 41-53 mV nominal, the fall 3.332 V at the least, ss_cold).
+- **VDNW stood at 3.564 V at 2 us after EN at ss_cold (dnw_window, 3.5 V, missed)**
+  with the linear stage's amplifier at 8/8 (an uncommitted edit found in the worktree,
+  to cut its offset by area) and dnw_ok's comparator pair at 8/8; 3.418 V with both at
+  4/4 (signoff sim ... pump --corner ss_cold, design runs). Cause: their gate
+  capacitance on treg and on the falling tap counts with the divider's 1.24 pF under
+  treg and pulled its fast ratio under the string's ratio, so the loop under-reads
+  VDNW's fast rise at the start and the overshoot settles late. Fix: the amplifier back
+  at 4/4 (the area bought little: its spread is the systematic offset's), the
+  comparator's pair 8/4: 3.452 V at ss_cold, 3.453 V at tt.
+- **A larger top speed-up capacitor, to give the fast ratio back, pulled VDNW's least
+  down to 3.34 V and 3.12 V at ss_cold** (0.68 and 0.88 pF across the top segment for
+  0.5 pF; pump_rdy design runs). Cause: the bursts on n2 then reach treg more strongly,
+  and the linear stage, which can only source, rectifies them. Fix: not taken; the
+  gate capacitance came off the divider instead.
+- **The first pump_rdy took 85 s a sample** (the transient's largest step 2 ns over
+  109 us; 30 samples at three corners, about 64 minutes on two processes). Fix: 20 ns,
+  which the pump's clock edges still bound in the first part: the same figures within
+  0.1 mV at tt in 53 s.

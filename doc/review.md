@@ -39,6 +39,17 @@ signoff/tektrs.toml`, the README's table) unless a design run is named.
 | F6 | Route resistance was missing | Routes outside the core as R and C in tektrs_rf, kept after drawing; the drawn core's bus resistance estimated from its widths and lengths as explicit resistors (the design notes give the squares); tx_sp and rx_trim with them at every corner | tektrs_rf holds the routes and the core's buses as resistors with their squares (design notes, Buses and routes as resistors); with them Tx loss 0.99-1.30 dB and Rx loss after trim 1.19-1.52 dB over the corners (rows 1.5 and 2 dB, met). The routes and buses cost 0.27 dB of Tx loss at tt (design run) |
 | F7 | The pump's transfer PMOS junctions forward-biased at restarts | The pump bench prints each transfer PMOS's greatest junction forward bias (row pump_pmos_fwd, 0.3 V) | pfwd_v 0.086-0.131 V from READY on over the five corners (row pump_pmos_fwd, 0.3 V, met); from EN to READY, with the wells still at 0 V, 0.97-1.19 V (pfwd_start_v, printed, not a row: the start from a discharged pump). Fix: the PMOS n-wells on a rectified stage input + VDD (design notes, failure 18) |
 
+## Review of the signed-off design
+
+The findings S1 to S7 of the design review ("Review of the signed-off design"): the
+test or run that answers each and its result. Figures are those of design runs of the
+pump alone (`signoff sim signoff/tektrs.toml BENCH`, schematic of the pump) until the
+next sign-off run.
+
+| # | Finding | Test or run | Result |
+|---|---|---|---|
+| S3 | READY might never rise in a mismatch sample: VDNW sat 15-46 mV over dnw_ok's rise over the corners, the hysteresis was 1 mV of taps and the rest comparator delay | pump_rdy: the pump alone, in each sample from EN with a discharged pump (dnw_ok rising, VDNW settled), then VDNW forced through a slow ramp down and up (5.6 mV/us) for the fall and rise thresholds; rows ready_rise_mismatch, dnw_ok_margin_mismatch, dnw_ok_fall_rdy_mismatch and dnw_ok_hyst_mismatch in 30 fixed-seed samples at tt, ss_cold and ff_hot; pump_thr's rows kept | dnw_ok rose in all 90 samples. VDNW settled less the rise: 32.5, 40.0 and 27.6 mV at the least (tt, ss_cold, ff_hot; row 20 mV); the fall 3.338, 3.316 and 3.328 V at the least (row 3.3 V); the hysteresis 35.2, 33.8 and 35.7 mV at the least (row 20 mV), of which about 23 mV from the taps at DC, the rest the comparator on the ramp. VDNW at most 3.468 V in 30 samples at ff_cold (pump_mc; row dnw_window_mismatch, 3.5 V). Fix: 6 um of poly between dnw_ok's taps, VDNW's set point 12 mV higher, a comparator with a matched second stage; the set point's spread is the linear stage's offset (design notes, failures met in part thr) |
+
 ## R12 record
 
 Runs at ss_cold, the final circuit, both decks run by ngspice 45 the same way (one
