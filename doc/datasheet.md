@@ -207,7 +207,7 @@ up to 1.19 V for the first edges (no RF is allowed then).
 |---|---|---|---|
 | EN to both deep n-wells at 3.3 V | 0.55 us | 0.84 us (ss_cold) | pump |
 | EN to READY, TX high, discharged pump | 831 ns | 1151 ns (ss_cold) | mode, before the S3 window (the pump bench now: 0.95 / 1.41 us) |
-| Deep n-well bias from 2 us after EN | 3.437-3.453 V | 3.420-3.452 V (ss_cold); 3.397-3.474 V in 30 samples at ss_cold and ff_cold | pump, pump_mc |
+| Deep n-well bias from 2 us after EN | 3.437-3.453 V | 3.420-3.454 V over tt, ss_cold, ss_hot, ff_hot; 3.397-3.474 V in 30 samples at ss_cold and ff_cold | pump, pump_mc |
 | dnw_ok rises / falls at VDNW | 3.390 / 3.354 V | fall 3.332 V (ss_cold), 3.316 V in 30 samples there | pump_thr, pump_rdy |
 | dnw_ok's hysteresis (rise less fall, 5.6 mV/us ramp) | 35.9 mV (about 23 mV by its taps) | 33.8 mV in 30 samples (ss_cold) | pump_rdy |
 | VDNW settled less dnw_ok's rise (READY's margin) | 46 mV | 41 mV (ff_hot); 27.6 mV in 30 samples there | pump_rdy |
