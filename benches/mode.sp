@@ -1,28 +1,52 @@
-tektrs mode: mode changes of the whole top from EN, with a PA that obeys READY
+tektrs mode: mode changes of the whole top from EN, every exit under a PA that obeys the datasheet
 * The whole top (controller, drivers, pump, rf with the core) from a discharged pump,
 * rst_n low for the first 20 ns, trim code 3, P2 and P3 in 50 ohm, P1 driven by a PA
 * of 50 ohm source resistance (the plan's review, R3, R4, R6; the second review,
-* case 1). The PA drives 18 dBm of available power (EMF 5.02 V peak) only while READY
-* is high, and stops within the PA-off time after READY falls: its envelope follows
-* READY through 1 ns (under 0.2% in 6 ns). While TX is low it may also drive at the
-* datasheet's Rx-mode limit (prx_dbm).
+* case 1; the review of the signed-off design, S1).
 *
-* The sequence (TX is high from the start, so that EN rising is Tx's start-up):
+* The PA obeys the datasheet and no more. It drives 18 dBm of available power (EMF
+* 5.02 V peak) while READY is high, and after each fall of READY it goes on driving
+* 18 dBm for the whole PA-off time, 120 ns, then stops: its request ends 120 ns after
+* READY's fall and its envelope falls through 1 ns (2% at 124 ns, under 0.2% at
+* 126 ns: a few ns past the datasheet, on the switch's side). Around every exit it
+* drives 18 dBm from before the cause until then, so that each exit's hold meets a
+* live PA. While TX is low it may also drive at the datasheet's Rx-mode limit
+* (prx_dbm).
+*
+* The sequence (TX is high from the start, so that EN rising is Tx's start-up; the
+* clock's rising edges at k x 40 ns):
 *   50 ns    EN rises; the pump starts from 0 V; READY rises (R3: M1 waits for dnw_ok;
-*            about 1.1 us at ss_cold, where the pump is slowest)
-*   1.4 us   TX falls: Tx to Rx with the PA live (case 1); both switches are off 240 ns
-*            later at the most (the controller's exit)
-*   1.72 us  the PA at the Rx-mode limit, through
-*   1.75 us  TX rises: Rx to Tx with the PA live at that level (R4, R6), until 50 ns
+*            1.31 us at ss_cold, where the pump is slowest). The changes below start at
+*            2.2 us so that a start as slow as the row mode_en_ready allows (2 us) still
+*            leaves 100 ns before the first (the bench stops with a message otherwise)
+*   2.198 us TX falls, 2 ns before a clock edge: a short hold (the controller holds
+*            120-160 ns after READY's fall, the least when the cause just catches an
+*            edge; at ss_cold 2 ns misses it and the hold reads 160 ns). Tx to Rx under
+*            the live PA (case 1)
+*   2.52 us  the PA at the Rx-mode limit, through
+*   2.55 us  TX rises: Rx to Tx with the PA live at that level (R4, R6), until 50 ns
 *            after READY
-*   2.2 us   EN falls while TX is high (R3); EN rises again at 2.4 us
-*   2.8 us   the clock stops while TX is high (R3) and stays stopped. VDNW then falls
-*            by its load alone, in microseconds; the bench loads it with 68 kOhm more
-*            (a leaky well, 50 uA at 3.4 V) so that dnw_ok falls within tens of ns.
-*            The rest of the circuit is as built.
+*   2.998 us EN falls while TX is high (S1), 2 ns before an edge, as TX's fall. EN rises
+*            again at 3.18 us, 20 ns before the edge on which the exit reaches Rx, so the
+*            controller holds the pump on (pump_en) through the whole exit; the off mode
+*            is not entered here
+*   3.55 us  the clock stop is armed; the clock then stops (held low) as the pump's
+*            regulator next asks to restart (its latch, xdut.xpump.run, rises), within a
+*            low phase of the clock. That is the worst phase for the wells: n2 sits at
+*            its restart level, so n2 and VDNW hold the least charge they ever hold when
+*            the pumping ends, and they must carry the linear stage, the dividers and the
+*            wells through the clock-loss detector's delay and the hold. No clock edge
+*            reaches the pump after its restart request, and the last edge is a whole
+*            falling edge. Nothing else loads VDNW: the pump's clock-loss detector makes
+*            dnw_ok fall and its hold timer (dnw_hold) ends the hold. The clock stays
+*            stopped to the end (4.8 us).
 * The 18 dBm PA is on only around each change (the wells' start needs no RF): from 50
 * to 70 ns after each rise of READY, from 20 ns before TX's fall and EN's fall until
-* READY falls, and from 20 ns before the clock stops until READY falls.
+* 120 ns after READY's fall, and from before the clock stops until 120 ns after
+* READY's fall. The clock stop's time is not known before the run: the PA starts
+* 10 ns after the stop is armed, at the start of the regulator's idle phase that the
+* stop ends, and the bench stops with a message if that is less than 20 ns before the
+* clock's last edge.
 * The time step: the truncation error's, at most 2 ns, and about 23 points a period in
 * the RF windows (the sensor below).
 *
@@ -31,14 +55,21 @@ tektrs mode: mode changes of the whole top from EN, with a PA that obeys READY
 *   t_tx_ready_ns   TX rising (Rx to Tx) to READY rising
 *   t_tx_s21_ns     TX rising to S21 settled, at the Rx-level PA (benches/mode_post.py)
 *   t_ready_fall_ns TX falling to READY falling
-*   t_en_off_ns     EN falling to M1's gate drive (g1) under half VDD
-*   t_cs_off_ns     the clock stop to M1's gate drive under half VDD
-*   t_ok_m1off_ns   dnw_ok falling to M1's gate drive under half VDD (R3's interlock),
-*                   with EN low, then with the clock stopped
+*   t_hold_ns       each exit (TX falling, EN falling, the clock stopped): READY's fall
+*                   to M1's gate drive (g1) under half VDD
+*   t_hold_min_ns   the least of the three: the switches hold for the PA-off time
+*   t_en_off_ns     EN falling to g1 under half VDD
+*   t_clk_m1off_ns  the clock's last edge to g1 under half VDD (R3 with the clock
+*                   stopped: the clock-loss detector's delay, the hold timer, the gate)
+*   t_clk_ok_ns     the clock's last edge to dnw_ok's fall (the clock-loss detector)
+*   t_ok_m1off_ns   dnw_ok's fall to g1 under half VDD, the clock stopped (the hold timer)
+*   n2_stop_v, vdnw_stop_v  n2 and VDNW (the pump's output) at the clock's last edge
 *   m1_dev_v, m2_dev_v  each window's greatest voltage between any two terminals of
 *                   M1, of M2 (gate-source, gate-drain, gate-body, drain-source, and
 *                   source and drain to body), one value a window: start, txrx, rx,
-*                   rxtx, enlow, enback, clkstop
+*                   rxtx, enlow, enback, clkstop. enlow runs from 20 ns before EN's fall
+*                   to 30 ns after g1's fall, clkstop from the PA's start to 30 ns after
+*                   g1's fall: each covers its hold, the PA's last 18 dBm and M1's opening
 *   sdb_fwd_v       each window's greatest forward bias of M1's and M2's source and
 *                   drain to body
 *   well_rev_v      each window's least reverse bias of a deep n-well to its p-well or
@@ -46,9 +77,33 @@ tektrs mode: mode changes of the whole top from EN, with a PA that obeys READY
 *   p3_rx_v         greatest |V(P3)| in Rx with the PA at the Rx-mode limit (steady)
 *   p3_rxtx_v       greatest |V(P3)| from TX rising until READY (R4: M2 shorts P3 first)
 *   p3_rxtx_ratio   p3_rxtx_v / p3_rx_v: what the change adds on the LNA (1: nothing)
-*   pa_ready_low_v  greatest PA envelope (EMF peak) from 20 ns after READY falls, each
-*                   fall of READY: the bench's PA obeys READY
+*   pa_off_v        greatest PA envelope (EMF peak) from 130 to 250 ns after each fall
+*                   of READY: the bench's PA stops at the PA-off time
+*   vdnw_hold_v     (benches/mode_post.py) the EN-low exit, then the clock stop: the
+*                   least bias of the deep n-wells from READY's fall to g1 under half
+*                   VDD, each of V(dnw1), V(dnw2) and the pump's output averaged over
+*                   each period of 2.45 GHz (the RF's swing on the wells taken out)
+* Figures of this deck (`signoff sim signoff/tektrs.toml mode --corner <each>
+* --samples 0`, the five corners, schematic drv and pump, extracted core; design runs
+* before the sign-off run): every row met. Hold (READY's fall to g1 under VDD/2) 121.3
+* (tt), 121.7 (ss_cold), 121.8 (ss_hot), 121.4 (ff_hot), 121.4 ns (ff_cold) at the
+* least, from the TX exit but at ss_cold and ss_hot, where TX's fall 2 ns before the
+* edge misses it (161.3 ns) and the EN exit is the least; the clock stop: its last
+* edge to g1 250, 369, 312, 187, 194 ns; the deep n-wells through the holds
+* 3.371 V at the least (ss_cold); in the EN-low and clock-stop windows M1 1.920 V,
+* M2 1.830 V (ff_hot), S/D-to-body 0.223 V (ff_hot), the wells' reverse bias 2.349 V
+* (ss_cold); about 16 minutes a corner, 70-76 thousand time points.
 * Needs the controller's gate netlist in tektrs_top (built by `make flow`).
+*
+* Inner nodes the bench probes (a change of a block must keep these names, or change
+* them here):
+*   the pump (tektrs_pump): xdut.xpump.run (the regulator's restart latch; the clock
+*     stop waits for its rise), xdut.xpump.n2 (the stages' reservoir, printed at the
+*     stop); and for the start from a discharged pump (.ic): xdut.xpump.n1, n2, f1a,
+*     f1b, f2a, f2b, h1a, h1b, h2a, h2b, wb1, wb2
+*   the top: xdut.vdnw, xdut.dnw_ok, xdut.g1, xdut.g2
+*   the rf and its core: xdut.xrf.cp1, cp2, cp3, cvss, sub, bw1, bw2, dnw1, dnw2,
+*     xdut.xrf.xcore.gm1, gm2
 
 .include ../ip/tektrs_top.spice
 
@@ -60,14 +115,16 @@ tektrs mode: mode changes of the whole top from EN, with a PA that obeys READY
 * the PA's EMF peaks: 18 dBm available, 5.024 V; the Rx level likewise
 .param a18 = 5.024
 .param arx = {2 * sqrt(100 * pow(10, (prx_dbm - 30) / 10))}
+* the datasheet's PA-off time
+.param t_paoff = 120n
 * the sequence
 .param t_en = 50n
-.param t_txf = 1.4u
-.param t_txr = 1.75u
-.param t_enf = 2.2u
-.param t_enr = 2.4u
-.param t_cs = 2.8u
-.param t_stop = 3.05u
+.param t_txf = 2.198u
+.param t_txr = 2.55u
+.param t_enf = 2.998u
+.param t_enr = 3.18u
+.param t_cs = 3.55u
+.param t_stop = 5.2u
 * the same times as vectors of the control section
 .csparam t_en = {t_en}
 .csparam t_txf = {t_txf}
@@ -82,33 +139,70 @@ Vddd  vddd  0 {vdd}
 Vrst  rst_n 0 pwl(0 0 20n 0 21n {vdd})
 Vtx   tx    0 pwl(0 {vdd} {t_txf} {vdd} {t_txf+1n} 0 {t_txr} 0 {t_txr+1n} {vdd})
 Ven   en    0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_enf} {vdd} {t_enf+1n} 0 {t_enr} 0 {t_enr+1n} {vdd})
-* the 25 MHz clock, stopped (held low) from t_cs
-Vclkr clkr  0 pulse(0 {vdd} 0 200p 200p 19.8n 40n)
-Vcken cken  0 pwl(0 1 {t_cs} 1 {t_cs+0.2n} 0)
-Bclk  clk   0 V = v(clkr) * v(cken)
 * trim code 3 (t2 t1 t0 = 0 1 1), the code that the trim procedure picks at every corner
 Vt0   t0    0 {vdd}
 Vt1   t1    0 {vdd}
 Vt2   t2    0 0
 
+* --- the clock and its stop ---------------------------------------------------------
+* clkr: the 25 MHz clock; clk = clkr while stp is 0, held low once stp is 1.
+* Latches of the bench (each node a 1 pF capacitor charged by a current, held by it
+* once set; 1 GOhm gives the operating point a path): arb is set after t_cs while the
+* regulator runs the stages (run high), arm once arb is set and the regulator idles
+* (run low), so that a whole idle phase follows the arming; stp once armed, run high
+* and the clock low (clkr under 0.3 VDD). Each sets in about 0.1 ns.
+Vclkr clkr  0 pulse(0 {vdd} 0 200p 200p 19.8n 40n)
+Bclk  clk   0 V = v(clkr) * max(0, 1 - v(stp))
+Brun  runh  0 V = 0.5 * (1 + tanh((v(xdut.xpump.run) - 0.5 * {vdd}) / 0.02))
+Bclo  clo   0 V = 0.5 * (1 + tanh((0.3 * {vdd} - v(clkr)) / 0.02))
+Vcs   csa   0 pwl(0 0 {t_cs} 0 {t_cs+1n} 1)
+Barb  0 arb I = 10m * v(csa) * v(runh) * max(0, 1 - v(arb))
+Carb  arb   0 1p
+Rarb  arb   0 1G
+Barm  0 arm I = 10m * v(arb) * (1 - v(runh)) * max(0, 1 - v(arm))
+Carm  arm   0 1p
+Rarm  arm   0 1G
+Bstp  0 stp I = 10m * v(arm) * v(runh) * v(clo) * max(0, 1 - v(stp))
+Cstp  stp   0 1p
+Rstp  stp   0 1G
+* The PA's start before the stop: pq (latched) is set with arm, at the start of the
+* idle phase that the stop ends, so that the PA drives 18 dBm through the whole idle
+* phase before the stop. (Predicting the restart, from the length of the idle phase
+* before or from n2 within 40 mV of its last restart level, started the PA only 10-14
+* ns before the clock's last edge at ff_cold; design notes.)
+Bpq   0 pq  I = 10m * v(arm) * max(0, 1 - v(pq))
+Cpq   pq    0 1p
+Rpq   pq    0 1G
+* pqs: pq through 10 ns (0.63 at 10 ns): the PA's 18 dBm starts 10 ns after pq, once
+* the step sensor (below) has taken hold
+Rpqd  pq    pqd 10k
+Cpqd  pqd   0   1p
+Bpqs  pqs   0 V = 0.5 * (1 + tanh((v(pqd) - 0.63) / 0.01))
+
 * --- the PA: EMF = (a18 env18 + arx envrx) sin(2 pi f0 t), 50 ohm -------------------
 * rdy: READY as 0..1; osx: READY through 30 ns (0.81 at 50 ns after a rise, 0.90 at
-* 70 ns). The 18 dBm request: from 50 to 70 ns after each rise of READY, or a window
-* (q18w). The Rx-level request while TX is low (qrx), and on through the Rx-to-Tx change
-* until 50 ns after READY: S21's settling is read at that one level, so that it shows
-* the switch and not a change of level; the 18 dBm burst follows it. Each envelope
-* through 1 ns (1 kOhm, 1 pF): 2.5 periods, and off (under 0.2%) 6 ns after its
-* request ends.
+* 70 ns). The PA-off timer ta: 1 mV/ns while READY is low, reset (1 ns) while it is
+* high; son, the PA's leave to drive 18 dBm: 1 while READY is high and until ta passes
+* the PA-off time (120 mV at 120 ns), then 0 (within 1 ns). The 18 dBm request: from 50
+* to 70 ns after each rise of READY, or a window (q18w: TX's and EN's falls; pqs: the
+* clock stop), each ended by son. The Rx-level request while TX is low (qrx), and on
+* through the Rx-to-Tx change until 50 ns after READY: S21's settling is read at that
+* one level, so that it shows the switch and not a change of level; the 18 dBm burst
+* follows it. Each envelope through 1 ns (1 kOhm, 1 pF): 2.5 periods, and off (under
+* 0.2%) 6 ns after its request ends.
 Brdy  rdy   0 V = 0.5 * (1 + tanh((v(ready) - 0.5 * {vdd}) / 0.03))
 Rosx  rdy   osx 30k
 Cosx  osx   0   1p
 Bs1   s1    0 V = v(rdy) * 0.5 * (1 + tanh((v(osx) - 0.81) / 0.01))
 Bs2   s2    0 V = 0.5 * (1 + tanh((v(osx) - 0.90) / 0.01))
-Vq18  q18w  0 pwl(0 0 {t_txf-20n} 0 {t_txf-19n} 1 {t_txf+40n} 1 {t_txf+41n} 0
-+ {t_enf-20n} 0 {t_enf-19n} 1 {t_enf+40n} 1 {t_enf+41n} 0
-+ {t_cs-20n} 0 {t_cs-19n} 1)
+Bta   0 ta  I = 1u * (1 - v(rdy)) - 1m * v(rdy) * v(ta)
+Cta   ta    0 1p
+Rta   ta    0 1G
+Bson  son   0 V = 0.5 * (1 - tanh((v(ta) - {t_paoff} * 1e6) / 0.5m))
+Vq18  q18w  0 pwl(0 0 {t_txf-20n} 0 {t_txf-19n} 1 {t_txf+200n} 1 {t_txf+201n} 0
++ {t_enf-20n} 0 {t_enf-19n} 1 {t_enf+200n} 1 {t_enf+201n} 0)
 Vqrx  qrx   0 pwl(0 0 {t_txr-30n} 0 {t_txr-29n} 1 {t_enf-100n} 1 {t_enf-99n} 0)
-Bg18  g18   0 V = v(rdy) * (1 - (1 - v(q18w)) * (1 - v(s1) * (1 - v(s2))))
+Bg18  g18   0 V = v(son) * (1 - (1 - v(q18w)) * (1 - v(pqs)) * (1 - v(s1) * (1 - v(s2))))
 Bgrx  grx   0 V = v(qrx) * (1 - v(s1))
 Re18  g18   e18 1k
 Ce18  e18   0   1p
@@ -130,8 +224,13 @@ Rs    emf   p1 50
 * stepped over its 1 ns onset: the first 18 dBm burst after a start read M1 at 2.015 V
 * at ff_hot, against 1.92 V in the other windows (design notes). The sensor takes
 * hold 10 ns before such a burst; the windows of fixed time start on PWL breakpoints.
+* The clock stop's burst has no breakpoint either: the sensor comes on with pq and
+* stays on until the PA's leave (son) ends, and the burst starts 10 ns after pq. (With
+* a burst that started at its trigger, M1's terminal pairs read 1.766 V at tt and
+* 1.942 V at ff_hot in that window against 1.751 and 1.920 V in the others: the same
+* overshoot; design notes.)
 Bs0   s0    0 V = v(rdy) * 0.5 * (1 + tanh((v(osx) - 0.74) / 0.01)) * (1 - v(s2))
-Bsen  0     sen I = 10m * min(1, max(0, 500 * (v(e18) + v(erx) - 2m)) + v(s0)) * cos(2 * pi * 3 * {f0} * time)
+Bsen  0     sen I = 10m * min(1, max(0, 500 * (v(e18) + v(erx) - 2m)) + v(s0) + v(pq) * v(son)) * cos(2 * pi * 3 * {f0} * time)
 Csen  sen   0   1p
 Rsen  sen   0   100
 * Device bypass: a device whose terminal voltages have not moved keeps its last
@@ -142,21 +241,19 @@ Rl2   p2    0  50
 Rl3   p3    0  50
 
 Xdut p1 p2 p3 tx en clk rst_n t0 t1 t2 ready vdd vddd 0 tektrs_top rsub={rsub_est} wellcj={wellcj}
-* the leaky well of the clock-stop case: 68 kOhm from VDNW once the clock has stopped
-Vlk   lk    0 pwl(0 0 {t_cs} 0 {t_cs+1n} {vdd})
-Sleak xdut.vdnw 0 lk 0 swleak
-.model swleak sw vt={0.5*vdd} vh=0.1 ron=68k roff=1e12
 
 .ic v(xdut.vdnw)=0 v(xdut.xrf.dnw1)=0 v(xdut.xrf.dnw2)=0
 + v(xdut.xpump.n1)=0 v(xdut.xpump.n2)=0
 + v(xdut.xpump.f1a)=0 v(xdut.xpump.f1b)=0 v(xdut.xpump.f2a)=0 v(xdut.xpump.f2b)=0
 + v(xdut.xpump.h1a)=0 v(xdut.xpump.h1b)=0 v(xdut.xpump.h2a)=0 v(xdut.xpump.h2b)=0
 + v(xdut.xpump.wb1)=0 v(xdut.xpump.wb2)=0
++ v(arb)=0 v(arm)=0 v(stp)=0 v(pq)=0 v(pqd)=0 v(ta)=0
 
-.save v(vdd) v(en) v(tx) v(ready) v(xdut.dnw_ok) v(env) v(emf) v(p2) v(p3) v(xdut.vdnw) v(xdut.g1) v(xdut.g2)
+.save v(vdd) v(en) v(tx) v(clk) v(ready) v(xdut.dnw_ok) v(env) v(emf) v(p2) v(p3) v(xdut.vdnw) v(xdut.g1) v(xdut.g2)
 .save v(xdut.xrf.cp1) v(xdut.xrf.cp2) v(xdut.xrf.cp3) v(xdut.xrf.cvss) v(xdut.xrf.sub)
 .save v(xdut.xrf.xcore.gm1) v(xdut.xrf.xcore.gm2)
 .save v(xdut.xrf.bw1) v(xdut.xrf.bw2) v(xdut.xrf.dnw1) v(xdut.xrf.dnw2)
+.save v(xdut.xpump.n2) v(e18) v(pq) v(stp)
 
 .control
 set num_threads=1
@@ -172,16 +269,17 @@ let d2 = t_txr
 let d3 = t_enf - 100n
 let d4 = t_enr
 let d5 = t_cs
-let d6 = t_enf
 meas tran tf1p when v(ready)=vh fall=1 td=$&d1 >> meas.log
 meas tran tr2p when v(ready)=vh rise=1 td=$&d2 >> meas.log
 meas tran tf2p when v(ready)=vh fall=1 td=$&d3 >> meas.log
 meas tran tr3p when v(ready)=vh rise=1 td=$&d4 >> meas.log
 meas tran tf3p when v(ready)=vh fall=1 td=$&d5 >> meas.log
-meas tran tg1e when v(xdut.g1)=vh fall=1 td=$&d6 >> meas.log
-meas tran tg1c when v(xdut.g1)=vh fall=1 td=$&d5 >> meas.log
-meas tran toke when v(xdut.dnw_ok)=vh fall=1 td=$&d6 >> meas.log
+meas tran tg1t when v(xdut.g1)=vh fall=1 td=$&tf1p >> meas.log
+meas tran tg1e when v(xdut.g1)=vh fall=1 td=$&tf2p >> meas.log
+meas tran tg1c when v(xdut.g1)=vh fall=1 td=$&tf3p >> meas.log
+meas tran tclk when v(clk)=vh fall=last >> meas.log
 meas tran tokc when v(xdut.dnw_ok)=vh fall=1 td=$&d5 >> meas.log
+meas tran tpaq when v(pq)=0.5 rise=1 >> meas.log
 * the sequence holds only if each READY edge falls where the next change expects it
 if tr1p > t_txf - 100n
   echo "mode: READY rose at $&tr1p s, within 100 ns of TX's fall" >> meas.log
@@ -192,29 +290,59 @@ if tr2p > t_enf - 100n
   quit 1
 end
 if tr3p > t_cs - 100n
-  echo "mode: READY rose at $&tr3p s after EN's rise, within 100 ns of the clock stop" >> meas.log
+  echo "mode: READY rose at $&tr3p s after EN's rise, within 100 ns of the clock stop's arming" >> meas.log
+  quit 1
+end
+if tg1e > t_enr
+  echo "mode: g1 fell at $&tg1e s, after EN's rise: the EN-low exit was not seen whole" >> meas.log
+  quit 1
+end
+if tclk < t_cs
+  echo "mode: the clock's last edge at $&tclk s, before the stop was armed" >> meas.log
+  quit 1
+end
+let tpa18 = tpaq + 10n
+if tpa18 > tclk - 20n
+  echo "mode: the PA's 18 dBm before the clock stop began at $&tpa18 s, within 20 ns of the clock's last edge" >> meas.log
   quit 1
 end
 let t_en_ready_ns = (tr1p - t_en) * 1e9
 let t_tx_ready_ns = (tr2p - t_txr) * 1e9
 let t_ready_fall_ns = (tf1p - t_txf) * 1e9
 let t_en_off_ns = (tg1e - t_enf) * 1e9
-let t_cs_off_ns = (tg1c - t_cs) * 1e9
 echo "t_en_ready_ns = $&t_en_ready_ns"
 echo "t_tx_ready_ns = $&t_tx_ready_ns"
 echo "t_ready_fall_ns = $&t_ready_fall_ns"
 echo "t_en_off_ns = $&t_en_off_ns"
-echo "t_cs_off_ns = $&t_cs_off_ns"
-* R3's interlock: dnw_ok's fall to M1's gate drive under half VDD, with EN low and with
-* the clock stopped
-let ok_off_e = (tg1e - toke) * 1e9
-let ok_off_c = (tg1c - tokc) * 1e9
-echo "t_ok_m1off_ns = $&ok_off_e"
-echo "t_ok_m1off_ns = $&ok_off_c"
-* for the post script (S21's settling): TX's rise and READY's
+* each exit's hold: READY's fall to g1 under half VDD; the least of the three
+let hold_t = (tg1t - tf1p) * 1e9
+let hold_e = (tg1e - tf2p) * 1e9
+let hold_c = (tg1c - tf3p) * 1e9
+echo "t_hold_ns = $&hold_t"
+echo "t_hold_ns = $&hold_e"
+echo "t_hold_ns = $&hold_c"
+let hmin = (hold_t + hold_e - abs(hold_t - hold_e)) / 2
+let hmin = (hmin + hold_c - abs(hmin - hold_c)) / 2
+echo "t_hold_min_ns = $&hmin"
+* the clock stop: its last edge to dnw_ok's fall and to g1 under half VDD (R3)
+let clk_m1 = (tg1c - tclk) * 1e9
+let clk_ok = (tokc - tclk) * 1e9
+let ok_m1 = (tg1c - tokc) * 1e9
+echo "t_clk_m1off_ns = $&clk_m1"
+echo "t_clk_ok_ns = $&clk_ok"
+echo "t_ok_m1off_ns = $&ok_m1"
+meas tran n2s find v(xdut.xpump.n2) at=$&tclk >> meas.log
+meas tran vds find v(xdut.vdnw) at=$&tclk >> meas.log
+echo "n2_stop_v = $&n2s"
+echo "vdnw_stop_v = $&vds"
+* for the post script: TX's rise and READY's (S21's settling); each hold's bounds
 echo "tx_rise $&t_txr" > mode_times.txt
 echo "ready_rise $&tr2p" >> mode_times.txt
-wrdata mode_rxtx.txt v(emf) v(p2)
+echo "en_ready_fall $&tf2p" >> mode_times.txt
+echo "en_g1_fall $&tg1e" >> mode_times.txt
+echo "cs_ready_fall $&tf3p" >> mode_times.txt
+echo "cs_g1_fall $&tg1c" >> mode_times.txt
+wrdata mode_rxtx.txt v(emf) v(p2) v(xdut.xrf.dnw1) v(xdut.xrf.dnw2) v(xdut.vdnw)
 
 * --- device voltages, the greatest of each switch's terminal pairs, a window --------
 * max(a, b) = (a + b + |a - b|) / 2, element by element
@@ -275,11 +403,11 @@ let wb[2] = t_txr
 let wa[3] = t_txr
 let wb[3] = tr2p + 100n
 let wa[4] = t_enf - 20n
-let wb[4] = t_enr
+let wb[4] = tg1e + 30n
 let wa[5] = tr3p - 20n
 let wb[5] = tr3p + 100n
-let wa[6] = t_cs - 20n
-let wb[6] = tf3p + 30n
+let wa[6] = tpaq
+let wb[6] = tg1c + 30n
 let k = 0
 while k < 7
   let a = wa[k]
@@ -306,17 +434,18 @@ echo "p3_rx_v = $&p3rx"
 echo "p3_rxtx_v = $&p3rt"
 echo "p3_rxtx_ratio = $&p3ratio"
 
-* --- the PA obeys READY: its envelope from 20 ns after each fall of READY ----------
+* --- the PA stops at the PA-off time: its envelope from 130 to 250 ns after each fall
+* of READY ---------------------------------------------------------------------------
 let fa = vector(3)
 let fa[0] = tf1p
 let fa[1] = tf2p
 let fa[2] = tf3p
 let k = 0
 while k < 3
-  let a = fa[k] + 20n
-  let b = fa[k] + 100n
+  let a = fa[k] + 130n
+  let b = fa[k] + 250n
   meas tran pao max v(env) from=$&a to=$&b >> meas.log
-  echo "pa_ready_low_v = $&pao"
+  echo "pa_off_v = $&pao"
   let k = k + 1
 end
 let points_n = length(time)
