@@ -41,10 +41,15 @@ unless a table names another run.
   their sources and drains; L1 and M2 join the ports to vss).
 - The PA may drive P1 only while READY is high. READY rises after the deep n-wells have
   reached their threshold (dnw_ok) and M1 has been on for a cycle; it falls at once
-  when TX falls (1.2-1.8 ns), when EN falls, or when the wells lose their bias.
-- The PA-off time: after READY falls on a Tx-to-Rx change, M1 and M2 hold the Tx
-  state for 120 ns at the least (120-160 ns after TX falls); the PA must stop within
-  120 ns of READY's fall. Then M1 opens, and M2 80 ns later.
+  when TX falls (1.3-1.9 ns), when EN falls, or when the wells lose their bias.
+- The PA-off time: whatever takes READY low (TX falling, EN falling, the wells' bias
+  lost, the clock stopped), M1 and M2 hold the Tx state for 120 ns at the least from
+  READY's fall; the PA must stop within 120 ns of READY's fall. With the clock running
+  the hold is 120-160 ns (the mode bench, READY's fall to M1's gate under VDD/2:
+  121.3-121.8 ns at the least over the five corners), then M1 opens, and M2 80 ns
+  later. With the clock stopped the pump's timer holds M1 136-274 ns from dnw_ok's fall
+  (137-273 ns in the mode bench), which the clock's loss brings 49-96 ns after its last
+  edge; M2 stays on until the clock returns.
 - The Rx-mode limit: while TX is low, the power available from the PA at P1 stays at
   or under -5 dBm. Above about -2 dBm (rx_pa: -2.15 to -1.90 dBm over the corners) M1's
   P2-side junction forward-biases through its body bootstrap beyond the kit's 0.3 V;
@@ -184,9 +189,9 @@ rule (rated 5.0 V plus 10%).
 | Device or junction | Rating | Worst | Where |
 |---|---|---|---|
 | M1, M2 (nfet_01v8): any terminal pair, steady 18 dBm | 1.95 V | 1.942 V (M1 gate-drain) | tx_comp, ff_hot |
-| M1, M2: any terminal pair, through the mode changes | 1.95 V | 1.920 V (M1), 1.854 V (M2) | mode ff_hot |
-| M1, M2: source or drain to body, forward | 0.3 V | 0.261 V (steady), 0.279 V (changes) | tx_comp ff_hot; mode ff_cold |
-| Deep n-well to p-well and to substrate, reverse, least | >= 1 V (architecture) | 2.04 V (steady), 2.02 V (changes) | tx_comp ss_hot; mode ss_cold |
+| M1, M2: any terminal pair, through the mode changes and each exit's hold under the 18 dBm PA | 1.95 V | 1.920 V (M1), 1.830 V (M2) | mode ff_hot (design run) |
+| M1, M2: source or drain to body, forward | 0.3 V | 0.261 V (steady), 0.279 V (changes and holds) | tx_comp ff_hot; mode ff_cold (design run) |
+| Deep n-well to p-well and to substrate, reverse, least | >= 1 V (architecture) | 2.04 V (steady), 2.35 V (changes and holds) | tx_comp ss_hot; mode ss_cold (design run) |
 | p-well to deep n-well (diode_pw2dn), reverse | 5.0 V | 4.75 V | tx_comp ss_hot, top start |
 | deep n-well to substrate (diode_ps2dn), reverse | 5.0 V | 4.54 V | tx_comp ss_hot, top start |
 | MIM of the RF path (C2, Cbb, C3, trim units) | 5.0 V | 2.70 V | tx_comp ff_cold |
@@ -206,16 +211,24 @@ up to 1.19 V for the first edges (no RF is allowed then).
 | Figure | tt | worst | Run |
 |---|---|---|---|
 | EN to both deep n-wells at 3.3 V | 0.55 us | 0.84 us (ss_cold) | pump |
-| EN to READY, TX high, discharged pump | 831 ns | 1151 ns (ss_cold) | mode (the pump bench: 0.73 / 1.02 us) |
+| EN to READY, TX high, discharged pump | 911 ns | 1311 ns (ss_cold) | mode |
 | Deep n-well bias from 2 us after EN | 3.42-3.43 V | 3.406-3.431 V over the corners | pump |
 | dnw_ok rises / falls at VDNW | 3.386 / 3.377 V | fall 3.351 V (ss_cold), 3.331 V in 30 samples | pump_thr |
-| TX rising to READY | 130.7 ns | 131.1 ns (ss_hot) | mode |
-| TX rising to S21 settled within 0.1 dB | 104.1 ns | 110.6 ns (ss_hot) | mode |
-| TX falling to READY falling | 1.48 ns | 1.76 ns (ss_cold) | mode |
+| TX rising to READY | 130.8 ns | 131.2 ns (ss_hot, ss_cold) | mode |
+| TX rising to S21 settled within 0.1 dB | 104.1 ns | 111.0 ns (ss_hot) | mode |
+| TX falling to READY falling | 1.55 ns | 1.88 ns (ss_cold) | mode |
 | PA-off time (TX falling to M1 opening) | 120-160 ns | | controller bench |
-| dnw_ok falling to M1's gate under VDD/2 (EN low; clock stopped) | 0.85-0.86 ns | 1.10 ns (ss_cold) | mode |
+| READY's fall to M1's gate under VDD/2, clock running (TX falling; EN falling), each 2 ns before an edge | 121.3; 121.7 ns | least 121.3 ns (tt) | mode |
+| The same, a TX fall swept across the catching edge | least 121.4 ns | least 120.8 ns (ff_cold; 120.9 ns ff_hot) | design run (phase sweep) |
+| Clock stopped in Tx: its last edge to dnw_ok's fall; to M1's gate under VDD/2 | 66.8; 250 ns | 96.3; 369 ns (ss_cold) | mode |
+| Deep n-wells' least bias from READY's fall to M1 off (EN low; clock stopped) | 3.371 V | 3.371 V (ss_cold) | mode |
 | Supply current, pump regulating and drivers (VDD) | 44.9 uA | 56.1 uA (ff_cold) | pump |
 | Supply current, EN low (VDD) | 16.7 uA | 21.7 uA (ff_hot) | pump_thr |
+
+The mode rows are design runs of the mode bench at the five corners (`signoff sim
+signoff/tektrs.toml mode --corner <each> --samples 0`), its PA driving 18 dBm until
+120 ns after each fall of READY; the phase sweep is a design run of the controller,
+drivers and rf with the pump's outputs ideal (design notes).
 
 The gates' time constants through the drivers and the bias resistors: M1 9.6 ns, M2
 15.1 ns at ss_hot (design run). The controller raises tx2 with TX and tx1 80-120 ns

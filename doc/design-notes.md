@@ -396,3 +396,43 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   router DRC is clean); it has 16 hold buffers from the fast corner.
 - The supply current with EN low (13-22 uA) is over the architecture's 10 uA budget
   for the comparator and divider (failure 20).
+
+## Failures met in part mode (the review of the signed-off design, S1)
+
+- **The mode bench's first change came 37 ns after READY at ss_cold** (the bench's
+  first run under the PA that obeys the datasheet; it stopped on its own check, 100 ns).
+  Cause: with n2's reservoir at 2.0 pF the start from a discharged pump is slower:
+  READY rose at 1.361 us, and TX fell at 1.398 us. Fix: the changes start at 2.2 us,
+  100 ns after the latest READY that the row mode_en_ready allows (2 us); EN to READY
+  reads 1311 ns at ss_cold.
+- **The clock stop's 18 dBm burst read M1 over its range at ff_cold** (mode bench; the
+  burst timed by the bench's prediction of the regulator's restart, with no
+  breakpoint). First, with the burst at the prediction itself: M1's terminal pairs
+  1.766 V at tt and 1.942 V at ff_hot in that window against 1.751 and 1.920 V in
+  every other, 1.583 V in every window at ss_cold: the overshoot of failure 28, a 1 ns
+  onset stepped over. With the step sensor on from the prediction and the burst 10 ns
+  later, tt and ff_hot read as the other windows, but ff_cold read 1.988 V (row
+  1.95 V; 1.897 V in the other windows) and S/D-to-body 0.264 V, both 0.2 ns after the
+  clock's last edge, which the burst's onset met 3.6 ns before it: the prediction
+  (the idle phase as long as the one before, less 20 ns) came only 14 ns before the
+  stop. A prediction from n2's level (within 40 mV of the last restart) came 10 ns
+  before it at ff_cold. Cause: the bench's PA started too close to the stop; nothing
+  in the circuit couples the clock to M1 (ideal supplies). Fix: the burst starts
+  10 ns after the stop is armed, at the start of the idle phase that the stop ends,
+  and the bench stops with a message if the PA starts less than 20 ns before the
+  clock's last edge (it starts 354 ns before it at ff_cold, 434 ns at ff_hot); the
+  window then reads 1.897 V at ff_cold, as the others.
+- **A TX fall 2 ns before a clock edge is not the least hold at every corner** (mode
+  bench, TX exit): the hold read 121.3-121.4 ns at tt, ff_hot and ff_cold but 161.3 ns
+  at ss_cold and ss_hot, where READY's fall came too late for the live synchroniser's
+  second flop at that edge. Not a failure of the circuit: a design run swept the
+  phase (the controller's gate netlist, drv and rf, the pump's outputs ideal; TX
+  falling 0.7 to 3 ns before an edge, twelve falls a run): every fall that catches an
+  edge leaves READY's fall before it, so the hold is 120 ns plus the clock-to-g1
+  delay. The least hold read 121.4 ns at tt (coarse steps), 120.86 ns at ff_hot and
+  120.85 ns at ff_cold (READY's fall 0.19-0.25 ns before the edge; a fall 0.1 ns
+  later missed the edge and held 160.7 ns). The margin over the PA-off time is the
+  clock-to-g1 delay, under a nanosecond: a slower edge on tx1 or a faster READY path
+  would not take it below 120 ns, but a READY path slower than the synchroniser's
+  clear would. The mode bench's EN exit caught its edge at every corner (121.7-121.8
+  ns).

@@ -39,6 +39,15 @@ signoff/tektrs.toml`, the README's table) unless a design run is named.
 | F6 | Route resistance was missing | Routes outside the core as R and C in tektrs_rf, kept after drawing; the drawn core's bus resistance estimated from its widths and lengths as explicit resistors (the design notes give the squares); tx_sp and rx_trim with them at every corner | tektrs_rf holds the routes and the core's buses as resistors with their squares (design notes, Buses and routes as resistors); with them Tx loss 0.99-1.30 dB and Rx loss after trim 1.19-1.52 dB over the corners (rows 1.5 and 2 dB, met). The routes and buses cost 0.27 dB of Tx loss at tt (design run) |
 | F7 | The pump's transfer PMOS junctions forward-biased at restarts | The pump bench prints each transfer PMOS's greatest junction forward bias (row pump_pmos_fwd, 0.3 V) | pfwd_v 0.086-0.131 V from READY on over the five corners (row pump_pmos_fwd, 0.3 V, met); from EN to READY, with the wells still at 0 V, 0.97-1.19 V (pfwd_start_v, printed, not a row: the start from a discharged pump). Fix: the PMOS n-wells on a rectified stage input + VDD (design notes, failure 18) |
 
+## Review of the signed-off design
+
+The findings S1 to S7 of the design review, section "Review of the signed-off design":
+the test or run that answers each and its result.
+
+| # | Finding | Test or run | Result |
+|---|---|---|---|
+| S1 | Losing EN or the wells' bias in Tx opened M1 at once under a live PA | The mode bench (`signoff sim signoff/tektrs.toml mode --corner <each> --samples 0`; the whole top, the controller in transistors, from a discharged pump): its PA drives 18 dBm from before each cause until 120 ns (the PA-off time) after READY's fall, then stops; the exits TX falling and EN falling (each 2 ns before a clock edge) and the clock stopped in Tx at the regulator's restart (n2 at its lowest), the clock then stopped to the end. Rows mode_hold (READY's fall to M1's gate under VDD/2, the least of the three exits, 120 ns), mode_interlock (the clock's last edge to the same, 500 ns), mode_vdnw_hold (the deep n-wells' least bias from READY's fall to M1 off, EN-low and clock-stop exits, 3.3 V), mode_pa_off (the PA's envelope 130-250 ns after each fall of READY, 0.05 V), and M1's and M2's device rows, S/D-to-body and the wells' reverse bias over windows that cover each hold | Met at the five corners (design runs of the final bench): hold 121.3-121.8 ns at the least (tt to ss_hot); with the clock stopped dnw_ok falls 48.9-96.3 ns after its last edge and M1's gate 187-369 ns after it; the wells' least bias through the holds 3.371 V (ss_cold); in the EN-low and clock-stop windows M1 1.920 V and M2 1.830 V at the most (ff_hot; 1.95 V), S/D-to-body 0.223 V (ff_hot; 0.3 V), the wells' reverse bias 2.349 V at the least (ss_cold; 1 V); the PA is off (0 V) from 130 ns after each fall of READY. A design run of the exit's phase (the controller, drv and rf, TX falling 0.7-3 ns before an edge) reads the least hold 120.8 ns (ff_cold; 120.9 ns at ff_hot, 121.4 ns at tt): READY falls before the edge that catches the exit, so the hold is 120 ns plus the clock-to-gate delay |
+
 ## R12 record
 
 Runs at ss_cold, the final circuit, both decks run by ngspice 45 the same way (one
