@@ -30,7 +30,8 @@ tektrs mode: mode changes of the whole top from EN, every exit under a PA that o
 *            again at 3.18 us, 20 ns before the edge on which the exit reaches Rx, so the
 *            controller holds the pump on (pump_en) through the whole exit; the off mode
 *            is not entered here
-*   3.55 us  the clock stop is armed; the clock then stops (held low) as the pump's
+*   3.55 us  the clock stop is armed at the next idle phase of the regulator (after a run
+*            of the stages); the clock then stops (held low) as the pump's
 *            regulator next asks to restart (its latch, xdut.xpump.run, rises), within a
 *            low phase of the clock. That is the worst phase for the wells: n2 sits at
 *            its restart level, so n2 and VDNW hold the least charge they ever hold when
@@ -39,7 +40,7 @@ tektrs mode: mode changes of the whole top from EN, every exit under a PA that o
 *            reaches the pump after its restart request, and the last edge is a whole
 *            falling edge. Nothing else loads VDNW: the pump's clock-loss detector makes
 *            dnw_ok fall and its hold timer (dnw_hold) ends the hold. The clock stays
-*            stopped to the end (4.8 us).
+*            stopped to the end (5.2 us).
 * The 18 dBm PA is on only around each change (the wells' start needs no RF): from 50
 * to 70 ns after each rise of READY, from 20 ns before TX's fall and EN's fall until
 * 120 ns after READY's fall, and from before the clock stops until 120 ns after
