@@ -41,13 +41,12 @@ signoff/tektrs.toml`, the README's table) unless a design run is named.
 
 ## Review of the signed-off design
 
-The findings S1 to S7 of the design review ("Review of the signed-off design"): the
-test or run that answers each and its result. Figures are those of design runs of the
-pump alone (`signoff sim signoff/tektrs.toml BENCH`, schematic of the pump) until the
-next sign-off run.
+The findings S1 to S7 of the design review, section "Review of the signed-off design":
+the test or run that answers each and its result.
 
 | # | Finding | Test or run | Result |
 |---|---|---|---|
+| S1 | Losing EN or the wells' bias in Tx opened M1 at once under a live PA | The mode bench (`signoff sim signoff/tektrs.toml mode --corner <each> --samples 0`; the whole top, the controller in transistors, from a discharged pump): its PA drives 18 dBm from before each cause until 120 ns (the PA-off time) after READY's fall, then stops; the exits TX falling and EN falling (each 2 ns before a clock edge) and the clock stopped in Tx at the regulator's restart (n2 at its lowest), the clock then stopped to the end. Rows mode_hold (READY's fall to M1's gate under VDD/2, the least of the three exits, 120 ns), mode_interlock (the clock's last edge to the same, 500 ns), mode_vdnw_hold (the deep n-wells' least bias from READY's fall to M1 off, EN-low and clock-stop exits, 3.3 V), mode_pa_off (the PA's envelope 130-250 ns after each fall of READY, 0.05 V), and M1's and M2's device rows, S/D-to-body and the wells' reverse bias over windows that cover each hold | Met at the five corners (design runs of the final bench): hold 121.3-121.8 ns at the least (tt to ss_hot); with the clock stopped dnw_ok falls 48.9-96.3 ns after its last edge and M1's gate 187-369 ns after it; the wells' least bias through the holds 3.371 V (ss_cold); in the EN-low and clock-stop windows M1 1.920 V and M2 1.830 V at the most (ff_hot; 1.95 V), S/D-to-body 0.223 V (ff_hot; 0.3 V), the wells' reverse bias 2.349 V at the least (ss_cold; 1 V); the PA is off (0 V) from 130 ns after each fall of READY. A design run of the exit's phase (the controller, drv and rf, TX falling 0.7-3 ns before an edge) reads the least hold 120.8 ns (ff_cold; 120.9 ns at ff_hot, 121.4 ns at tt): READY falls before the edge that catches the exit, so the hold is 120 ns plus the clock-to-gate delay |
 | S3 | READY might never rise in a mismatch sample: VDNW sat 15-46 mV over dnw_ok's rise over the corners, the hysteresis was 1 mV of taps and the rest comparator delay | pump_rdy: the pump alone, in each sample from EN with a discharged pump (dnw_ok rising, VDNW settled), then VDNW forced through a slow ramp down and up (5.6 mV/us) for the fall and rise thresholds; rows ready_rise_mismatch, dnw_ok_margin_mismatch, dnw_ok_fall_rdy_mismatch and dnw_ok_hyst_mismatch in 30 fixed-seed samples at tt, ss_cold and ff_hot; pump_thr's rows kept | dnw_ok rose in all 90 samples. VDNW settled less the rise: 32.5, 40.0 and 27.6 mV at the least (tt, ss_cold, ff_hot; row 20 mV); the fall 3.338, 3.316 and 3.328 V at the least (row 3.3 V); the hysteresis 35.2, 33.8 and 35.7 mV at the least (row 20 mV), of which about 23 mV from the taps at DC, the rest the comparator on the ramp. VDNW at most 3.468 V in 30 samples at ff_cold (pump_mc; row dnw_window_mismatch, 3.5 V). Fix: 6 um of poly between dnw_ok's taps, VDNW's set point 12 mV higher, a comparator with a matched second stage; the set point's spread is the linear stage's offset (design notes, failures met in part thr) |
 
 ## R12 record
