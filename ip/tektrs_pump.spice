@@ -1,9 +1,11 @@
 * tektrs_pump: the deep n-well bias of tektrs.
 *
 * clk     25 MHz pump clock from the pins
-* en      enable: low stops the clock and holds dnw_ok low
-* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.41-3.43 V at every
-*         corner, whatever VDD (from its bandgap, not from VDD)
+* en      enable: low is the off mode (below): the clock gated at the input, dnw_ok and
+*         dnw_hold low, the comparators and amplifiers but the bandgap's off
+* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.404-3.466 V from 2 us
+*         after EN over the five corners, whatever VDD (from its bandgap, not from VDD;
+*         signoff sim ... pump --corner <each>, this part's design runs)
 * dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V, and
 *         also 49-95 ns after the clock's last edge (the clock-loss detector; design
 *         runs of the pump alone at ff_hot and ss_cold) and with en
@@ -30,14 +32,24 @@
 * the substrate beside the RF core. Switching each well between its source and drain was
 * tried: a 5 V PMOS needs |Vgs| over 1.1 V at ss_cold and the edges are 1.6 V, so the
 * switches lag each edge and the junction still reached 0.36 V at restarts (design run).
-* Now the greatest forward bias of a p+ node to these wells (and of vdnw, vg to the
-* linear stage's n-well on n2) from READY on is 0.09-0.13 V over the five corners (row
-* 0.3 V; pfwd_v, signoff sim ... pump --corner <each>, round-2 design runs); from EN to
-* READY, the start from a discharged pump with its wells at 0 V, 0.97-1.19 V.
+* From EN, the start from a discharged pump included, these wells used to lag the
+* flying nodes' first edges: the p+ junctions forward-biased by 0.97-1.19 V at every
+* start (the review of the signed-off design, S4). Three changes hold them now: a native
+* NMOS follower pre-biases each well from vdd before the clock runs; the drivers' swing
+* rises softly over about 0.3 us from the first burst of the clock (the soft start);
+* and each well's rectifiers have bootstrapped gates, so that they conduct at any swing.
+* The greatest forward bias of a p+ node to these wells, of vdnw and vg to the linear
+* stage's n-well on n2, and of stage 2's p-well to its deep n-well, from EN to the end
+* of the run: 0.189-0.229 V over the five corners (row 0.3 V; pfwd_v; from READY on
+* 0.060-0.142 V, pfwd_run_v; signoff sim ... pump --corner <each>, this part's runs).
+* The wells to the substrate (the diodes' 5.0 V): wb1 3.13-3.80 V, wb2 4.48-4.86 V, n2
+* 4.46-4.65 V (wb1_sub_v, wb2_sub_v, n2_sub_v; the same runs).
 *
 * Layout needs (not in the MOS models): the 5 V NMOS of each stage sit in their own
-* p-well isolated by a deep n-well; stage 1's p-well on vdd, stage 2's on n1, each deep
-* n-well on its stage's wb. The PMOS n-wells: stage 1 on wb1, stage 2 on wb2, the linear
+* p-well isolated by a deep n-well; stage 1's p-well and its deep n-well on vdd (no bias
+* across that junction: the pre-bias of wb1 can then sit a little under VDD), stage 2's
+* p-well on n1 and its deep n-well on wb2. The native NMOS (nfet_05v0_nvt) of the
+* pre-biases sit in the substrate. The PMOS n-wells: stage 1 on wb1, stage 2 on wb2, the linear
 * stage's mirror (xmpd, xmpp) on n2. The bandgap's PNPs are the kit's vertical PNP: their
 * collector is the substrate (vss).
 *
@@ -51,9 +63,27 @@
 * while a stage's output is still under its input, a diode-connected PMOS beside each
 * takes the flying node down to the output + |Vtp|. With 16 um transfer switches and
 * 1 pF flying capacitors the pump took 1.08 us to 3.3 V at ss_cold without these
-* diodes, 0.80 us with them (design runs, the pump alone). EN to both deep n-wells at
-* 3.3 V: 0.84 us at ss_cold, 0.55 us at tt, 0.41-0.42 us at ff (budget 1 us); EN to
-* READY 1.02 us at ss_cold, 0.73 us at tt (t_33_us, t_ok_us; signoff sim ... pump).
+* diodes, 0.80 us with them (design runs, the pump alone). With the off mode and the
+* soft start the clock first runs 0.2-0.3 us after EN (the comparators wake with nb),
+* and the drivers' swing rises over the next 0.1-0.3 us. EN to both deep n-wells at
+* 3.3 V: 1.61 us at ss_cold, 0.97 us at tt, 0.66-0.74 us at ff (the architecture's
+* budget, 1 us, is not met at ss_cold and ss_hot, 1.28 us); EN to READY 1.80 us at
+* ss_cold, 1.14 us at tt (t_33_us, t_ok_us; signoff sim ... pump --corner <each>,
+* this part's runs).
+*
+* The off mode (EN low; the review of the signed-off design, S6): the clock is gated at
+* the input, the comparators', the linear stage's and the timers' currents are off (nb
+* at vss, pb at vdd), the soft start is reset (vdrv at vss) and the wells are left to
+* decay by their own leakage: no junction forward-biases (at most 0.033 V over the
+* five corners, off_fwd_v), and a restart from it brings dnw_ok back in 0.57-1.19 us
+* (t_ok2_us; signoff sim ... pump_off --corner <each>, this part's runs). But a restart
+* while the wells are still up forward-biases by 0.26-0.84 V (pfwd_restart_v, 4 us of
+* off mode): the soft start begins with the doubler nodes at VDD under the wells, and
+* the bootstrapped rectifiers conduct both ways (the design notes, failures met in
+* part off). The bandgap,
+* its amplifier and the bias branch stay on (the bias section): the off mode draws
+* 6.4-12.4 uA over the five corners (7.9 uA at tt; idd_off_ua, the same runs), over
+* the 1 uA row.
 *
 * Regulation (design review R2), round 2: a window that does not move with VDD. A
 * bandgap on the kit's PNP (vbg 1.220-1.227 V over the five corners) gives two
@@ -170,15 +200,29 @@ xl2 out dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.2
 .subckt tektrs_pump clk en vdnw dnw_ok dnw_hold vdd vss
 
 * --- bias: about 1.2 uA at tt ------------------------------------------------------
-* 1 MOhm into a diode-connected NMOS (W/L = 2/2); the comparators' and amplifiers' tails
-* mirror it. pb: a quarter of it through a diode-connected PMOS, for the comparators'
-* second stages and the bandgap's start-up. Left on with en low, so that the reference
-* and the comparators have settled before the clock starts: with EN low and the clock
-* stopped the pump draws 16.7 uA at tt (idd_off_ua; signoff sim ... pump_thr --corner tt).
-xrb  vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=1072.86
-xdb  nb nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpn  pb nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd  pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 MOhm into a diode-connected NMOS (W/L = 2/2): nbb, always on, the bandgap's
+* amplifier's tail. pbb: a quarter of it through a diode-connected PMOS, always on, the
+* bandgap's start-up. The comparators' and the linear stage's tails mirror nb, and the
+* comparators' second stages take pb: copies of nbb and pbb switched by en (the off mode,
+* the review of the signed-off design, S6). With en low xnbo holds nb at vss and xpbo
+* pb at vdd: every comparator and amplifier but the bandgap's carries no current, and
+* the clock is gated at the input (below). The bandgap stays on: from off it took 5-10 us
+* to settle (its amplifier's 20/20 mirror at 0.6 uA a side, the 1 pF Miller loop, the
+* 6.6 pF input pair on the core's 533 kOhm; design runs of the pump alone at tt), against
+* 2 us from EN to READY. With EN low the pump draws 6.4-12.4 uA: the bias branch, pbb,
+* the bandgap's core, its amplifier and the reference dividers on vbg (about 1.3 uA
+* each), and leakage (idd_off_ua; the figures in the pump's header).
+xrb  vdd nbb vss sky130_fd_pr__res_high_po w=0.35 l=1072.86
+xdb  nbb nbb vss vss sky130_fd_pr__nfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn  pbb nbb vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd  pbb pbb vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the switched copies: they carry no current, only the mirrors' gates. nb at about
+* 0.64 V and pb at about 0.73 V pass the NMOS xnbs (VGS about 1.1 V) and the
+* transmission gate xpbs.
+xnbs nbb en nb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnbo nb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpbs pbb pb en enb vdd vss tektrs_pump_tg
+xpbo pb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- bandgap reference: vbg 1.220-1.227 V over the five corners ---------------------
 * (vbg_v; signoff sim ... pump_thr --corner <each>, round-2 design runs)
@@ -221,16 +265,16 @@ xr1  bb qb vss  sky130_fd_pr__res_high_po w=1.41 l=353
 * 7.7. In 30 mismatch samples at tt, vbg's sigma is 2.7 mV with the resistors and PNPs
 * (signoff sim ... pump_thr --corner tt --samples 30). bb on inp: vbg rising raises bb
 * more than qa, og rises and the pass PMOS gives less.
-xbga bb qa og nb vdd vss tektrs_pump_ota tw=2 wi=80 li=10 wl=20 ll=20
+xbga bb qa og nbb vdd vss tektrs_pump_ota tw=2 wi=80 li=10 wl=20 ll=20
 * pass PMOS from vdd, long channel (20/7); 1 pF MIM (22 x 22 um) from its gate to vbg:
 * the loop's Miller compensation
 xmbg vbg og vdd vdd sky130_fd_pr__pfet_01v8 l=7 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcbg og vbg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* start-up: while vbg is under an NMOS threshold, xsu1 is off, pb's 0.3 uA (xsu2) lifts
+* start-up: while vbg is under an NMOS threshold, xsu1 is off, pbb's 0.3 uA (xsu2) lifts
 * sx and xsu3 pulls og down, turning the pass PMOS on; once vbg is up, the long xsu1
 * (0.42/8) holds sx low against xsu2 and xsu3 is off
 xsu1 sx vbg vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 sx pb vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu2 sx pbb vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu3 og sx vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vref = 0.72 vbg (about 0.88 V, 1440 of 2000 um at w 0.69, about 1 MOhm), held by 1 pF
 * (22 x 22 um): the linear stage's and dnw_ok's reference. vbg itself held by 1 pF.
@@ -355,10 +399,10 @@ xio4 okan dnw_ok vdd vss tektrs_pump_inv
 * held at vss (no charge, and no mid-rail input into the triggers in the off mode).
 * Rc 450 kOhm (res_high_po 0.35 x 483 um), Cc 0.2 pF (MIM 10 x 10 um).
 xenb en enb vdd vss tektrs_pump_inv
-xks1 ca1 clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xks1 ca1 clki vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkt1 cb1 enb ca1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkr1 cb1 cl1 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xkn1 cl1 clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn1 cl1 clki vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xke1 cl1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkc1 cl1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xks2 ca2 clkb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -390,18 +434,22 @@ xsh hd hdb vdd vss tektrs_pump_st
 xih hdb dnw_hold vdd vss tektrs_pump_inv
 
 * --- enable and clock gating -----------------------------------------------------------
-* run is latched while clk is low (transparent then, held while clk is high), so the
+* clki = clk and en: the clock is gated at the input, so that in the off mode no node of
+* the block toggles (the clock-loss ramps, the run latch, the phases).
+* run is latched while clki is low (transparent then, held while clki is high), so the
 * gated clock never carries a shortened phase
-xick clk clkb vdd vss tektrs_pump_inv
-xtl1 run lx clkb clk vdd vss tektrs_pump_tg
-xtl2 runl lx clk clkb vdd vss tektrs_pump_tg
+xcgn clk en clkn vdd vss tektrs_pump_nand2
+xcgi clkn clki vdd vss tektrs_pump_inv wn=1 wp=2
+xick clki clkb vdd vss tektrs_pump_inv
+xtl1 run lx clkb clki vdd vss tektrs_pump_tg
+xtl2 runl lx clki clkb vdd vss tektrs_pump_tg
 xil1 lx lxb vdd vss tektrs_pump_inv
 xil2 lxb runl vdd vss tektrs_pump_inv
 * rung = latched run and en
 xag  runl en rungn vdd vss tektrs_pump_nand2
 xig  rungn rung vdd vss tektrs_pump_inv
-* ckg = clk and rung
-xac  clk rung ckgb vdd vss tektrs_pump_nand2
+* ckg = clki and rung
+xac  clki rung ckgb vdd vss tektrs_pump_nand2
 xic  ckgb ckg vdd vss tektrs_pump_inv
 
 * --- two-phase non-overlapping clock ------------------------------------------------
@@ -419,10 +467,44 @@ xd2b d2b d2 vdd vss tektrs_pump_inv
 * final NMOS 4 um, PMOS 10 um; fan-out about 4 a stage. With 1 pF flying capacitors
 * (2.3 pF a phase) the first cut measured 1.5 ns edges (10-90%) at tt, the phases
 * crossing 0.9 V 0.4 ns apart (phi1, phi2: 0.15 ns).
+* The final stages run from vdrv, the soft start's supply (below); the pre-drivers
+* from vdd.
 xb1a phi1 p1b vdd vss tektrs_pump_inv wn=1 wp=2.5
-xb1b p1b p1 vdd vss tektrs_pump_inv wn=4 wp=10
+xb1b p1b p1 vdrv vss tektrs_pump_inv wn=4 wp=10
 xb2a phi2 p2b vdd vss tektrs_pump_inv wn=1 wp=2.5
-xb2b p2b p2 vdd vss tektrs_pump_inv wn=4 wp=10
+xb2b p2b p2 vdrv vss tektrs_pump_inv wn=4 wp=10
+* the well-bias rectifiers' gate signals: full-swing copies of the phases, two
+* inverters as the drivers (q1 with p1, q2 with p2), and their complements
+xq1a phi1 q1n vdd vss tektrs_pump_inv
+xq1b q1n q1 vdd vss tektrs_pump_inv
+xq2a phi2 q2n vdd vss tektrs_pump_inv
+xq2b q2n q2 vdd vss tektrs_pump_inv
+
+* --- soft start: the drivers' amplitude rises over about 0.3 us (S4) ------------------
+* With the drive at full swing from the first edge, a flying node rises by VDD in one
+* edge while its stage's n-well, charged only by a 150 fF gate-doubler node, lags by
+* up to a volt: the p+ to n-well junctions forward-biased by 0.97-1.19 V at every start
+* (pfwd from EN; the review of the signed-off design, S4). So the final drivers run from
+* vdrv, which a header PMOS (xss) raises from 0 to VDD once the clock first runs: each
+* edge then lifts the flying nodes by a little more than the last, and the rectifiers
+* (bootstrapped gates, in the stages below) keep each well at its nodes' highest level.
+* started (stn): set by the first burst of the gated clock (rung high), cleared by en
+* low.
+* sg, the header's gate, is held at vdd until then and afterwards discharged through
+* Rss (res_high_po 0.35 x 634 um, about 580 kOhm) into Css (0.5 pF, MIM 15.8 x 15.8 um;
+* the gate itself adds about 30 fF): tau about 0.3 us. xsn opens Rss's path while the
+* pump is off, so no current flows. vdrv holds the drivers' charge between edges on
+* Cdrv, 4 pF (MIM 44.7 x 44.7 um; VDD across it).
+xsl1 rung stn stq vdd vss tektrs_pump_nor2
+xsl2 stq enb stn vdd vss tektrs_pump_nor2
+xsp  sg stn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsr  sg sm vss sky130_fd_pr__res_high_po w=0.35 l=634
+xsn  sm stn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsc  sg vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xss  vdrv sg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* xsd holds vdrv at vss until the start, so that the first edges carry no swing
+xsd  vdrv stq vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd  vdrv vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * --- stage 1: vdd -> n1 ------------------------------------------------------------
 * flying caps 1.2 pF each (MIM 24.3 x 24.3 um, the architecture's limit), met3 bottom
@@ -453,14 +535,44 @@ xmp1b n1 f1a f1b wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=16 ad=9.6 as=9.6 pd=33
 * faster, design runs); off once n1 is within |Vtp| of the flying node's high level
 xsd1a n1 n1 f1a wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xsd1b n1 n1 f1b wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* well bias wb1: the gate doubler's high level (2 x VDD) through two 1 um PMOS, gates
-* cross-coupled as in the stages; it carries only the n-well's leakage. Held by 0.1 pF
-* to vdd (MIM 7 x 7 um, VDD across it) and the n-well's own capacitance to the
-* substrate (the estimate cnw1, 40 fF, until the pump is drawn).
-xra1 wb1 h1b h1a wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xrb1 wb1 h1a h1b wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* well bias wb1: the gate doubler's high level (2 x VDD) through two 2 um PMOS; it
+* carries only the n-well's leakage. Held by 0.1 pF to vdd (MIM 7 x 7 um, VDD across
+* it) and the n-well's own capacitance to the substrate (the estimate cnw1, 40 fF,
+* until the pump is drawn). The rectifiers' gates (S4): taken from the partner node, as
+* before, they saw |Vgs| = the drive's swing, under the 5 V PMOS threshold for the
+* first half of the soft start, so the wells were charged through the p+ junctions
+* (0.52-0.74 V forward with a 1 us ramp; design run of the pump alone at tt). Now each
+* gate (ga1, gb1) is a bootstrapped node: a 50 fF MIM (5 x 5 um) from the full-swing
+* q2 or q2n, and a cross-coupled pair (xga1, xgb1) that clamps the high one to wb1. The
+* low one sits about 0.85 VDD under wb1 whatever the drive's swing: xra1 conducts from
+* h1a while q2 is low (p1 high), xrb1 from h1b while q2 is high. Every p+ node of the
+* pair and the rectifiers stays at or under wb1.
+xra1 wb1 ga1 h1a wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xrb1 wb1 gb1 h1b wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xga1 ga1 gb1 wb1 wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.42 ad=0.25 as=0.25 pd=2.04 ps=2.04
+xgb1 gb1 ga1 wb1 wb1 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.42 ad=0.25 as=0.25 pd=2.04 ps=2.04
+xcga1 ga1 q2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcgb1 gb1 q2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcw1 wb1 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cnw1 wb1 vss 40f
+* pre-bias (S4): a native 5 V NMOS (nfet_05v0_nvt) follower from vdd, gate and drain on
+* vdd, in the substrate (n+ nodes only: no junction to forward-bias), holds wb1 within
+* 0.11-0.29 V of VDD at 1 nA (design run at tt, ss_cold, ff_hot), over the stage's p+
+* nodes, which a discharged pump holds a diode under VDD (the flying and doubler nodes)
+* or lower (n1), until the clock runs. Once wb1 is above vdd it is off (VGS 0, its
+* source on vdd): 5-53 pA from wb1 at 2 VDD. A PMOS from vdd with its gate on n1 was
+* tried first: at 0.42/1 it left wb1 0.53 V under VDD at EN, at 2/0.5 it held it but
+* took tens of uA from wb1 during the start and the stage's junctions read 0.44 V
+* (design runs of the pump alone at tt). The stage's isolating deep n-well sits on vdd
+* with its p-well (layout needs, above), so that wb1 carries only p+ nodes.
+xnw1 vdd vdd wb1 vss sky130_fd_pr__nfet_05v0_nvt l=1 w=10 ad=6 as=6 pd=21.2 ps=21.2
+* until the soft start begins (stq high) native NMOS from vdd hold both rectifier gates
+* near VDD (0.2-0.3 V under it), so that both rectifiers are off and the pre-bias
+* charges wb1 alone: with one gate low, the rectifier tied wb1 to its doubler node, a
+* diode under VDD (design run of the pump alone, tt). With stq low they are off (VGS
+* -VDD from the vdd side, about 0 from the gate's).
+xgu1 vdd stq ga1 vss sky130_fd_pr__nfet_05v0_nvt l=1 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xgv1 vdd stq gb1 vss sky130_fd_pr__nfet_05v0_nvt l=1 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * n1 holds the charge between stage 1's delivery and stage 2's draw (0.25 pF)
 xcn1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
@@ -479,10 +591,19 @@ xmp2a n2 f2b f2a wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=16 ad=9.6 as=9.6 pd=33
 xmp2b n2 f2a f2b wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=16 ad=9.6 as=9.6 pd=33.2 ps=33.2
 xsd2a n2 n2 f2a wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xsd2b n2 n2 f2b wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xra2 wb2 h2b h2a wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xrb2 wb2 h2a h2b wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* stage 2's rectifiers' gates bootstrapped as stage 1's, from q1 and q1n (h2a rides on
+* p2, h2b on p1); the pre-bias from vdd as xnw1
+xra2 wb2 ga2 h2a wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xrb2 wb2 gb2 h2b wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xga2 ga2 gb2 wb2 wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.42 ad=0.25 as=0.25 pd=2.04 ps=2.04
+xgb2 gb2 ga2 wb2 wb2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.42 ad=0.25 as=0.25 pd=2.04 ps=2.04
+xcga2 ga2 q1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcgb2 gb2 q1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcw2 wb2 n1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cnw2 wb2 vss 40f
+xnw2 vdd vdd wb2 vss sky130_fd_pr__nfet_05v0_nvt l=1 w=10 ad=6 as=6 pd=21.2 ps=21.2
+xgu2 vdd stq ga2 vss sky130_fd_pr__nfet_05v0_nvt l=1 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xgv2 vdd stq gb2 vss sky130_fd_pr__nfet_05v0_nvt l=1 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * --- the stages' reservoir ---------------------------------------------------------
 * 2.0 pF from n2 to vdd (31.6 x 31.6 um), not to vss: n2 reaches 4.4 V and more with the
