@@ -4,15 +4,19 @@ tektrs pump: deep n-well bias from EN rising, transient of the switch
 * (t2 t1 t0 = 1 0 0, mid-range), CLK a 25 MHz square and the pump's EN from the bench.
 * EN rises at 20 ns. vdd feeds the pump and the gate drivers only: TX and the trim pins
 * have their own sources, so i(Vdd) is the supply-current row's current.
-* Start from a discharged pump: every pump node and both deep n-wells are set to 0 V by
-* .ic (not uic: the operating point at t = 0 is solved with those nodes held at 0, so the
-* supplies and the logic start settled). The stage-1 wells pull the flying nodes up
-* within a diode of VDD in the first nanoseconds, as they would in silicon.
+* Start from a discharged pump: every pump node (the stages, their wells, the linear
+* stage's vg and oe) and both deep n-wells are set to 0 V by .ic (not uic: the operating
+* point at t = 0 is solved with those nodes held at 0, so the supplies and the logic
+* start settled, the pump in its off mode). The stage-1 p-wells pull the flying nodes
+* up within a diode of VDD, and the wells' pre-biases pull the wells up to within
+* 0.2-0.35 V of VDD, in the first nanoseconds, as they would in silicon; the forward
+* biases are judged from EN on.
 * rsub at its estimate: from 20 to 6500 ohm every figure here moves by less than 3 mV
 * (the wells sit reverse-biased several volts above the substrate).
 * 6 us: at least three regulation cycles at ff (the architecture, Benches): from 2 us
-* after EN to the end, 10 at ff_cold, 8 at ff_hot, 9 at tt and at ss_cold, 7 at ss_hot
-* (reg_cycles_n; signoff sim ... pump --corner <each> --samples 0, round-2 design runs).
+* after EN to the end, 9 at ff_cold, 7 at ff_hot, 8 at tt, 6 at ss_cold and at ss_hot
+* (reg_cycles_n; signoff sim ... pump --corner <each> --samples 0, the off mode's and
+* the soft start's design runs).
 * Prints (the architecture, Benches; design review R1, R2, R5; the design review of the
 * first cut, F2, F5, F7):
 *   vdnw_v twice: least, then greatest, of dnw1 and dnw2 from 2 us after EN to the end
@@ -36,11 +40,20 @@ tektrs pump: deep n-well bias from EN rising, transient of the switch
 *              (g5v0d10v5; the project's row: 5.5 V)
 *   res_max_v  greatest voltage across any res_high_po of the pump, the divider's
 *              among them (the kit's documented range: 5.0 V)
-*   pfwd_v     greatest forward bias of a p+ node to the transfer switches' n-wells
-*              (wb1, wb2: transfer PMOS, start-up diodes, well-bias rectifiers), from
-*              READY rising to the end: every restart of the regulation (row: 0.3 V)
-*   pfwd_start_v  the same from EN to READY, the start from a discharged pump: its
-*              wells start at 0 V with the rest, and the first edges forward-bias them
+*   pfwd_v     greatest forward bias of a pump junction whose emitter would inject into
+*              the substrate, from EN rising to the end (the start from a discharged
+*              pump included; row 0.3 V; the review of the signed-off design, S4): each
+*              p+ node to the n-well it sits in (transfer PMOS, start-up diodes and
+*              well-bias rectifiers on wb1 and wb2, the linear stage's mirror on n2) and
+*              stage 2's isolated p-well (on n1) to its deep n-well (wb2); stage 1's
+*              p-well and deep n-well both sit on vdd
+*   pfwd_run_v the same from READY rising to the end: every restart of the regulation
+*   wb1_sub_v  greatest voltage of stage 1's PMOS n-well (wb1) to the substrate over
+*              the whole run; wb2_sub_v stage 2's PMOS n-well and its NMOS' isolating
+*              deep n-well (wb2), n2_sub_v the linear stage's n-well (n2), vdd_sub_v the
+*              rest (stage 1's deep n-well and the 1.8 V PMOS n-wells on vdd; the
+*              bandgap's PNPs sit in n-wells on vss). The kit's documented range for its
+*              diodes, 5.0 V (S5)
 * The other device figures are over the whole run, from the discharged start.
 
 .include ../ip/tektrs_sw.spice
@@ -70,7 +83,7 @@ Xdut p1 p2 p3 tx tx en clk t0 t1 t2 ready vdd 0 tektrs_sw rsub={rsub_est} wellcj
 + v(xdut.xpump.n1)=0 v(xdut.xpump.n2)=0
 + v(xdut.xpump.f1a)=0 v(xdut.xpump.f1b)=0 v(xdut.xpump.f2a)=0 v(xdut.xpump.f2b)=0
 + v(xdut.xpump.h1a)=0 v(xdut.xpump.h1b)=0 v(xdut.xpump.h2a)=0 v(xdut.xpump.h2b)=0
-+ v(xdut.xpump.wb1)=0 v(xdut.xpump.wb2)=0
++ v(xdut.xpump.wb1)=0 v(xdut.xpump.wb2)=0 v(xdut.xpump.vg)=0 v(xdut.xpump.oe)=0
 
 .control
 set num_threads=1
@@ -82,6 +95,10 @@ save v(en) v(ready) i(vdd) v(vdd) v(nz) v(xdut.xrf.dnw1) v(xdut.xrf.dnw2) v(xdut
 + v(xdut.xpump.nb) v(xdut.xpump.vref) v(xdut.xpump.ts) v(xdut.xpump.tr)
 + v(xdut.xpump.tk) v(xdut.xpump.tf) v(xdut.xpump.vrn) v(xdut.xpump.treg) v(xdut.xpump.vg)
 + v(xdut.xpump.oe) v(xdut.xpump.vbg) v(xdut.xpump.og) v(xdut.xpump.qa) v(xdut.xpump.qb) v(xdut.xpump.bb)
++ v(xdut.xpump.nbb) v(xdut.xpump.cl1) v(xdut.xpump.cl2) v(xdut.xpump.cb1) v(xdut.xpump.cb2)
++ v(xdut.xpump.hd) v(xdut.xpump.hm) v(xdut.xpump.sg) v(xdut.xpump.sm) v(xdut.xpump.vdrv)
++ v(xdut.xpump.ga1) v(xdut.xpump.gb1) v(xdut.xpump.ga2) v(xdut.xpump.gb2) v(xdut.xpump.q1)
++ v(xdut.xpump.q1n) v(xdut.xpump.q2) v(xdut.xpump.q2n) v(xdut.xpump.stq)
 tran 0.2n 6.02u 0 1n
 * start-up and regulation for the datasheet's plot (the output and READY only)
 set wr_singlescale
@@ -157,12 +174,12 @@ let rb0 = rb[0,np-2]
 let rb1 = rb[1,np-1]
 let tm1 = time[1,np-1]
 let ups = (rb1 gt rb0) and (tm1 gt t_ra + 1n) and (tm1 le t_rb + 1n)
-let ncyc = mean(ups)*length(ups)
+let ncyc = floor(mean(ups)*length(ups) + 0.5)
 echo "reg_cycles_n = $&ncyc"
 
 * --- bursts: overshoot past each stop, and the ripple (the design review of the first
 * cut, F2) ---------------------------------------------------------------------------
-* the stops (run falling) counted on the samples, then each read by meas: so no
+* the stops (run falling) after EN counted on the samples, then each read by meas: so no
 * measure looks for a stop that isn't there. A burst runs from EN, or from the restart
 * before its stop, to 400 ns after its stop. Its stop point is where the stop tap ts
 * first passes vref in the burst (where an ideal comparator would stop the clock);
@@ -173,8 +190,8 @@ let vh = v(vdd)[0]/2
 let rh = v(xdut.xpump.run) gt vh
 let rh0 = rh[0,np-2]
 let rh1 = rh[1,np-1]
-let dn = (rh0 gt rh1)
-let nst = mean(dn)*length(dn)
+let dn = (rh0 gt rh1) and (tm1 gt t_en)
+let nst = floor(mean(dn)*length(dn) + 0.5)
 if nst < 1
   echo "no stop of the clock in the run: overshoot and ripple can't be measured"
   quit 1
@@ -225,25 +242,28 @@ echo "bursts_n = $&nst"
 
 * --- device voltages against the kit's documented ranges (F5) and the junctions of the
 * transfer switches' n-wells (F7). Each pair of lists holds node pairs, first and second.
-* MIMs: flying capacitors on their drivers, gate doublers, n1's reservoir, the output
-* capacitor (on vdd), the divider's speed-up capacitors, the reference's, the well biases'
-* MIMs (every one of the pump, from its netlist)
-set ma = ( xdut.xpump.og xdut.xpump.vref xdut.xpump.vbg xdut.xpump.vrn xdut.vdnw xdut.xpump.treg xdut.xpump.n2 xdut.xpump.ts xdut.vdnw xdut.xpump.f1a xdut.xpump.f1b xdut.xpump.h1a xdut.xpump.h1b xdut.xpump.wb1 xdut.xpump.n1 xdut.xpump.f2a xdut.xpump.f2b xdut.xpump.h2a xdut.xpump.h2b xdut.xpump.wb2 xdut.xpump.n2 )
-set mb = ( xdut.xpump.vbg nz nz nz xdut.xpump.treg nz xdut.xpump.ts nz nz xdut.xpump.p1 xdut.xpump.p2 xdut.xpump.p1 xdut.xpump.p2 vdd nz xdut.xpump.p2 xdut.xpump.p1 xdut.xpump.p2 xdut.xpump.p1 xdut.xpump.n1 vdd )
+* MIMs: every one of the pump, in its netlist's order (the reference's, the dividers'
+* speed-up capacitors, the output's, the clock-loss and hold timers', the soft start's,
+* the flying capacitors and gate doublers on their drivers, the rectifiers' bootstrap
+* capacitors, the well biases', the reservoirs)
+set ma = ( xdut.xpump.og xdut.xpump.vref xdut.xpump.vbg xdut.xpump.vrn xdut.vdnw xdut.xpump.treg xdut.xpump.n2 xdut.xpump.ts xdut.vdnw xdut.xpump.cl1 xdut.xpump.cl2 xdut.xpump.hd xdut.xpump.sg xdut.xpump.vdrv xdut.xpump.f1a xdut.xpump.f1b xdut.xpump.h1a xdut.xpump.h1b xdut.xpump.ga1 xdut.xpump.gb1 xdut.xpump.wb1 xdut.xpump.n1 xdut.xpump.f2a xdut.xpump.f2b xdut.xpump.h2a xdut.xpump.h2b xdut.xpump.ga2 xdut.xpump.gb2 xdut.xpump.wb2 xdut.xpump.n2 )
+set mb = ( xdut.xpump.vbg nz nz nz xdut.xpump.treg nz xdut.xpump.ts nz nz nz nz nz nz nz xdut.xpump.p1 xdut.xpump.p2 xdut.xpump.p1 xdut.xpump.p2 xdut.xpump.q2 xdut.xpump.q2n vdd nz xdut.xpump.p2 xdut.xpump.p1 xdut.xpump.p2 xdut.xpump.p1 xdut.xpump.q1 xdut.xpump.q1n xdut.xpump.n1 vdd )
 * res_high_po: every one of the pump
-set ra = ( vdd xdut.xpump.vbg xdut.xpump.vbg xdut.xpump.bb xdut.xpump.vbg xdut.xpump.vref xdut.xpump.vbg xdut.xpump.vrn xdut.xpump.treg xdut.xpump.tk xdut.xpump.tf xdut.vdnw xdut.xpump.ts xdut.xpump.tr xdut.xpump.n2 )
-set rb = ( xdut.xpump.nb xdut.xpump.qa xdut.xpump.bb xdut.xpump.qb xdut.xpump.vref nz xdut.xpump.vrn nz nz xdut.xpump.treg xdut.xpump.tk xdut.xpump.tf nz xdut.xpump.ts xdut.xpump.tr )
-* 5 V devices: every pair of terminals of every g5v0d10v5 of the pump
-set qa = ( vdd xdut.xpump.oe nz vdd nz nz xdut.xpump.n2 xdut.vdnw xdut.vdnw xdut.xpump.f1a vdd vdd xdut.xpump.f1b vdd vdd xdut.xpump.h1a xdut.xpump.f1b xdut.xpump.f1a xdut.xpump.n1 xdut.xpump.f1a xdut.xpump.f1b xdut.xpump.f1a xdut.xpump.h1b xdut.xpump.h1a xdut.xpump.f2a xdut.xpump.f2a xdut.xpump.h2b xdut.xpump.f2b xdut.xpump.f2b xdut.xpump.h2a xdut.xpump.h2a xdut.xpump.f2b xdut.xpump.f2a xdut.xpump.n2 xdut.xpump.f2a xdut.xpump.f2b xdut.xpump.f2a xdut.xpump.h2b xdut.xpump.h2a )
-set qb = ( xdut.xpump.vg xdut.xpump.vg xdut.xpump.vg xdut.xpump.oe vdd xdut.xpump.oe xdut.xpump.vg xdut.xpump.vg xdut.xpump.n2 xdut.xpump.h1b xdut.xpump.f1a xdut.xpump.h1b xdut.xpump.h1a xdut.xpump.f1b xdut.xpump.h1a xdut.xpump.h1b xdut.xpump.n1 xdut.xpump.n1 xdut.xpump.wb1 xdut.xpump.f1b xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.h2b xdut.xpump.n1 xdut.xpump.n1 xdut.xpump.h2a xdut.xpump.n1 xdut.xpump.n1 xdut.xpump.h2b xdut.xpump.n2 xdut.xpump.n2 xdut.xpump.wb2 xdut.xpump.f2b xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 )
-* p+ nodes in the transfer switches' n-wells (flying nodes, stage outputs, the
-* rectifiers' sources), then the n-well
-set ja = ( xdut.xpump.f1a xdut.xpump.f1b xdut.xpump.n1 xdut.xpump.h1a xdut.xpump.h1b xdut.xpump.f2a xdut.xpump.f2b xdut.xpump.n2 xdut.xpump.h2a xdut.xpump.h2b xdut.vdnw xdut.xpump.vg )
-set jb = ( xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.n2 xdut.xpump.n2 )
+set ra = ( vdd xdut.xpump.vbg xdut.xpump.vbg xdut.xpump.bb xdut.xpump.vbg xdut.xpump.vref xdut.xpump.vbg xdut.xpump.vrn xdut.xpump.treg xdut.xpump.tk xdut.xpump.tf xdut.vdnw xdut.xpump.ts xdut.xpump.tr xdut.xpump.n2 xdut.xpump.cb1 xdut.xpump.cb2 xdut.xpump.hd xdut.xpump.sg )
+set rb = ( xdut.xpump.nbb xdut.xpump.qa xdut.xpump.bb xdut.xpump.qb xdut.xpump.vref nz xdut.xpump.vrn nz nz xdut.xpump.treg xdut.xpump.tk xdut.xpump.tf nz xdut.xpump.ts xdut.xpump.tr xdut.xpump.cl1 xdut.xpump.cl2 xdut.xpump.hm xdut.xpump.sm )
+* 5 V devices: every pair of distinct terminals of every g5v0d10v5 and nfet_05v0_nvt
+* of the pump
+set qa = ( xdut.xpump.f1a xdut.xpump.f1a xdut.xpump.f1a xdut.xpump.f1a xdut.xpump.f1a xdut.xpump.f1b xdut.xpump.f1b xdut.xpump.f1b xdut.xpump.f1b xdut.xpump.f2a xdut.xpump.f2a xdut.xpump.f2a xdut.xpump.f2a xdut.xpump.f2a xdut.xpump.f2b xdut.xpump.f2b xdut.xpump.f2b xdut.xpump.f2b xdut.xpump.ga1 xdut.xpump.ga1 xdut.xpump.ga1 xdut.xpump.ga1 xdut.xpump.ga1 xdut.xpump.ga1 xdut.xpump.ga2 xdut.xpump.ga2 xdut.xpump.ga2 xdut.xpump.ga2 xdut.xpump.ga2 xdut.xpump.ga2 xdut.xpump.gb1 xdut.xpump.gb1 xdut.xpump.gb1 xdut.xpump.gb1 xdut.xpump.gb1 xdut.xpump.gb2 xdut.xpump.gb2 xdut.xpump.gb2 xdut.xpump.gb2 xdut.xpump.gb2 xdut.xpump.h1a xdut.xpump.h1a xdut.xpump.h1a xdut.xpump.h1b xdut.xpump.h1b xdut.xpump.h2a xdut.xpump.h2a xdut.xpump.h2a xdut.xpump.h2b xdut.xpump.h2b xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n2 xdut.xpump.n2 xdut.xpump.oe xdut.xpump.oe xdut.xpump.oe xdut.xpump.stq xdut.xpump.stq vdd vdd vdd vdd xdut.vdnw xdut.xpump.vg nz nz )
+set qb = ( xdut.xpump.f1b xdut.xpump.h1b xdut.xpump.n1 vdd xdut.xpump.wb1 xdut.xpump.h1a xdut.xpump.n1 vdd xdut.xpump.wb1 xdut.xpump.f2b xdut.xpump.h2b xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.wb2 xdut.xpump.h2a xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.wb2 xdut.xpump.gb1 xdut.xpump.h1a xdut.xpump.stq vdd nz xdut.xpump.wb1 xdut.xpump.gb2 xdut.xpump.h2a xdut.xpump.stq vdd nz xdut.xpump.wb2 xdut.xpump.h1b xdut.xpump.stq vdd nz xdut.xpump.wb1 xdut.xpump.h2b xdut.xpump.stq vdd nz xdut.xpump.wb2 xdut.xpump.h1b vdd xdut.xpump.wb1 vdd xdut.xpump.wb1 xdut.xpump.h2b xdut.xpump.n1 xdut.xpump.wb2 xdut.xpump.n1 xdut.xpump.wb2 xdut.xpump.wb1 xdut.vdnw xdut.xpump.vg xdut.xpump.wb2 vdd xdut.xpump.vg nz vdd nz xdut.xpump.vg nz xdut.xpump.wb1 xdut.xpump.wb2 xdut.xpump.vg nz xdut.xpump.wb1 xdut.xpump.wb2 )
+* p+ nodes in the pump's n-wells (flying nodes, stage outputs, the rectifiers'
+* sources, the linear stage's drains) and stage 2's isolated p-well (n1), then the
+* n-well or deep n-well (stage 1's p-well and deep n-well both sit on vdd)
+set ja = ( xdut.xpump.f1a xdut.xpump.f1b xdut.xpump.n1 xdut.xpump.h1a xdut.xpump.h1b xdut.xpump.f2a xdut.xpump.f2b xdut.xpump.n2 xdut.xpump.h2a xdut.xpump.h2b xdut.xpump.n1 xdut.vdnw xdut.xpump.vg )
+set jb = ( xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.wb2 xdut.xpump.n2 xdut.xpump.n2 )
 
 let gmim = 0
 let k = 1
-while k <= 21
+while k <= 30
   set kk = "$&k"
   set na = $ma[$kk]
   set nb = $mb[$kk]
@@ -257,7 +277,7 @@ echo "mim_max_v = $&gmim"
 
 let gres = 0
 let k = 1
-while k <= 15
+while k <= 19
   set kk = "$&k"
   set na = $ra[$kk]
   set nb = $rb[$kk]
@@ -271,7 +291,7 @@ echo "res_max_v = $&gres"
 
 let gmos = 0
 let k = 1
-while k <= 39
+while k <= 67
   set kk = "$&k"
   set na = $qa[$kk]
   set nb = $qb[$kk]
@@ -283,28 +303,38 @@ while k <= 39
 end
 echo "mos5_max_v = $&gmos"
 
-* forward bias from READY rising (start-up done: every restart of the regulation lies
-* in it), and for the record from EN to READY (the start from a discharged pump)
+* forward bias from EN rising (the start from a discharged pump included) and, for the
+* record, from READY rising (every restart of the regulation lies in it)
+let ien = time ge t_en
 let iok = time ge t_rdy
-let ist = (time ge t_en) and (time lt t_rdy)
 let gfwd = -10
-let gfst = -10
+let gfrun = -10
 let k = 1
-while k <= 12
+while k <= 13
   set kk = "$&k"
   set na = $ja[$kk]
   set nb = $jb[$kk]
-  let d = vecmax((v($na)-v($nb))*iok - 10*(1-iok))
+  let d = vecmax((v($na)-v($nb))*ien - 10*(1-ien))
   if d > gfwd
     let gfwd = d
   end
-  let d = vecmax((v($na)-v($nb))*ist - 10*(1-ist))
-  if d > gfst
-    let gfst = d
+  let d = vecmax((v($na)-v($nb))*iok - 10*(1-iok))
+  if d > gfrun
+    let gfrun = d
   end
   let k = k + 1
 end
 echo "pfwd_v = $&gfwd"
-echo "pfwd_start_v = $&gfst"
+echo "pfwd_run_v = $&gfrun"
+
+* the pump's wells to the substrate (vss), over the whole run
+let w1 = vecmax(v(xdut.xpump.wb1))
+let w2 = vecmax(v(xdut.xpump.wb2))
+let w3 = vecmax(v(xdut.xpump.n2))
+let w4 = vecmax(v(vdd))
+echo "wb1_sub_v = $&w1"
+echo "wb2_sub_v = $&w2"
+echo "n2_sub_v = $&w3"
+echo "vdd_sub_v = $&w4"
 .endc
 .end

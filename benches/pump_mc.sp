@@ -1,11 +1,13 @@
 tektrs pump_mc: the pump bench shortened for the mismatch samples, the pump alone
 * The pump bench's start (EN rising at 20 ns, 25 MHz clock, every pump node and both
-* deep n-wells at 0 V by .ic) cut to 5 us: the start (about 1 us at ss_cold) and the
-* regulation cycles after it, 10 stops of the clock at ss_cold and 12 at ff_cold in the
-* 5 us (stops_n; signoff sim ... pump_mc --corner ss_cold, ff_cold, round-2 design
-* runs). Run in 30 fixed-seed samples at ff_cold and ss_cold for the greatest pump node
-* and the bias row (the design review of the first cut, F2): the comparators' and the
-* reference's offsets move the stop, the restart and VDNW's level.
+* deep n-wells at 0 V by .ic) cut to 5 us: the start (about 1.6 us at ss_cold with the
+* off mode and the soft start) and the regulation cycles after it, 11-18 stops of the
+* clock at ff_cold in the 5 us over 30 samples (stops_n; signoff sim ... pump_mc
+* --corner ff_cold --samples 30, this part's runs). Run in 30 fixed-seed samples at
+* ff_cold and ss_cold for the greatest pump node, the bias row and the pump's wells to
+* the substrate (the design review of the first cut, F2; the review of the signed-off
+* design, S5): the comparators' and the reference's offsets move the stop, the restart
+* and VDNW's level.
 * The pump alone, so that the samples stay short: 24-25 s a run at ff_cold and ss_cold
 * (one thread), against about 90-135 s for the pump bench's 6 us of the whole switch.
 * The deep n-wells are stand-ins of the same size: each switch's Rdnw (res_high_po
@@ -20,6 +22,9 @@ tektrs pump_mc: the pump bench shortened for the mismatch samples, the pump alon
 *   vdnw_max_v greatest voltage on any pump node over the whole run (5 V devices)
 *   mim_max_v  greatest voltage across the plates of any MIM of the pump
 *   stops_n    stops of the clock in the run (the start's and each regulation cycle's)
+*   wb1_sub_v, wb2_sub_v, n2_sub_v  greatest voltage of stage 1's wells (wb1), stage
+*              2's (wb2) and the linear stage's n-well (n2) to the substrate over the run
+*              (the kit's documented range for its diodes, 5.0 V; S5)
 
 .include ../ip/tektrs_pump.spice
 
@@ -43,7 +48,7 @@ cwd   vdnw 0 9.3f
 + v(xp.n1)=0 v(xp.n2)=0
 + v(xp.f1a)=0 v(xp.f1b)=0 v(xp.f2a)=0 v(xp.f2b)=0
 + v(xp.h1a)=0 v(xp.h1b)=0 v(xp.h2a)=0 v(xp.h2b)=0
-+ v(xp.wb1)=0 v(xp.wb2)=0
++ v(xp.wb1)=0 v(xp.wb2)=0 v(xp.vg)=0 v(xp.oe)=0
 
 .control
 set num_threads=1
@@ -53,6 +58,8 @@ save v(en) v(vdd) v(nz) v(dnw1) v(dnw2) v(vdnw)
 + v(xp.h1a) v(xp.h1b) v(xp.h2a) v(xp.h2b)
 + v(xp.wb1) v(xp.wb2) v(xp.vref) v(xp.ts) v(xp.vbg) v(xp.og) v(xp.vrn) v(xp.treg)
 + v(xp.vg) v(xp.qa) v(xp.qb) v(xp.bb) v(xp.tk) v(xp.tf) v(xp.tr) v(xp.oe)
++ v(xp.cl1) v(xp.cl2) v(xp.hd) v(xp.sg) v(xp.vdrv) v(xp.ga1) v(xp.gb1) v(xp.ga2) v(xp.gb2)
++ v(xp.q1) v(xp.q1n) v(xp.q2) v(xp.q2n)
 tran 0.2n 5.02u 0 1n
 
 * the measures write into meas.log in the run folder; only the figures below are printed
@@ -83,11 +90,11 @@ end
 echo "vdnw_max_v = $&pv"
 
 * MIMs: every one of the pump, as in the pump bench
-set ma = ( xp.og xp.vref xp.vbg xp.vrn vdnw xp.treg xp.n2 xp.ts vdnw xp.f1a xp.f1b xp.h1a xp.h1b xp.wb1 xp.n1 xp.f2a xp.f2b xp.h2a xp.h2b xp.wb2 xp.n2 )
-set mb = ( xp.vbg nz nz nz xp.treg nz xp.ts nz nz xp.p1 xp.p2 xp.p1 xp.p2 vdd nz xp.p2 xp.p1 xp.p2 xp.p1 xp.n1 vdd )
+set ma = ( xp.og xp.vref xp.vbg xp.vrn vdnw xp.treg xp.n2 xp.ts vdnw xp.cl1 xp.cl2 xp.hd xp.sg xp.vdrv xp.f1a xp.f1b xp.h1a xp.h1b xp.ga1 xp.gb1 xp.wb1 xp.n1 xp.f2a xp.f2b xp.h2a xp.h2b xp.ga2 xp.gb2 xp.wb2 xp.n2 )
+set mb = ( xp.vbg nz nz nz xp.treg nz xp.ts nz nz nz nz nz nz nz xp.p1 xp.p2 xp.p1 xp.p2 xp.q2 xp.q2n vdd nz xp.p2 xp.p1 xp.p2 xp.p1 xp.q1 xp.q1n xp.n1 vdd )
 let gmim = 0
 let k = 1
-while k <= 21
+while k <= 30
   set kk = "$&k"
   set na = $ma[$kk]
   set nb = $mb[$kk]
@@ -105,8 +112,15 @@ let rh = v(xp.run) gt vh
 let np = length(rh)
 let rh0 = rh[0,np-2]
 let rh1 = rh[1,np-1]
-let dn = (rh0 gt rh1)
-let nst = mean(dn)*length(dn)
+let tm1 = time[1,np-1]
+let dn = (rh0 gt rh1) and (tm1 gt t_en)
+let nst = floor(mean(dn)*length(dn) + 0.5)
 echo "stops_n = $&nst"
+let w1 = vecmax(v(xp.wb1))
+let w2 = vecmax(v(xp.wb2))
+let w3 = vecmax(v(xp.n2))
+echo "wb1_sub_v = $&w1"
+echo "wb2_sub_v = $&w2"
+echo "n2_sub_v = $&w3"
 .endc
 .end
