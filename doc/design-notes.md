@@ -396,3 +396,68 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   router DRC is clean); it has 16 hold buffers from the fast corner.
 - The supply current with EN low (13-22 uA) is over the architecture's 10 uA budget
   for the comparator and divider (failure 20).
+
+## Failures met in part off (the pump's junctions from the first edge, its wells, the off mode)
+
+Design runs of the pump alone (a copy of pump_mc's start, the forward biases judged
+from EN), unless named otherwise.
+
+- **The wells pre-charged to VDD were not enough: 0.79-0.91 V at the first edges**
+  (.ic of wb1, wb2, n1, n2 and the flying nodes at VDD, tt). Cause: the first edge
+  lifts a flying node by a full VDD in about 1.5 ns, while its n-well is charged only
+  by a 150 fF gate-doubler node through a rectifier that conducts once its |Vgs|
+  passes the 5 V PMOS threshold: the p+ junction carries the charge first. Fix: the
+  soft start and the bootstrapped rectifiers below.
+- **A soft start alone (the drivers' swing raised over 1 us) still read 0.52-0.74 V**
+  (tt). Cause: each rectifier's gate was the partner doubler node, so |Vgs| equalled
+  the drive's swing, under the threshold for the first half of the ramp, and the
+  junction did the rectifying (about 0.6 V at the tenths of a uA that the well
+  needs). Fix: each rectifier's gate is a bootstrapped node, coupled by 50 fF from a
+  full-swing copy of the phase and clamped to the well by a cross-coupled pair: about
+  0.85 VDD of |Vgs| whatever the drive's swing.
+- **The drivers' supply floated near VDD until the start (0.73-0.77 V)**. Cause: the
+  header off left vdrv to leak up to VDD, so the first edges carried the full swing.
+  Fix: xsd holds vdrv at vss until the start.
+- **A ramp that began before the clock ran read 0.63 V**. Cause: with the clock gated
+  the rest state holds p2 high; its nodes rose with the ramp while no edge had yet set
+  the bootstrapped gates, so no rectifier conducted. Fix: the ramp starts on the first
+  burst of the gated clock (the latch started).
+- **Rectifiers from the flying nodes as well read 0.33 V in regulation**. Cause: wb1
+  followed the flying node's droop as it delivered to n1, and the next edge lifted the
+  other node over it. Fix: the rectifiers take only the doubler nodes, which carry no
+  load.
+- **A PMOS pre-bias from vdd with its gate on n1 either lagged or fought** (0.53 V at
+  EN at 0.42/1, 0.44 V during the start at 2/0.5). Cause: it must charge wb1 within
+  the 20 ns from a discharged state to EN, and while wb1 runs ahead of n1 in the start
+  it conducts from wb1 back to vdd. And with one bootstrapped gate low at rest, the
+  rectifier tied wb1 to its doubler node, a diode under VDD. Fix: a native NMOS
+  follower from vdd (n+ nodes only; off once wb1 is above vdd), natives that hold both
+  rectifier gates near VDD until the start, and stage 1's isolating deep n-well on vdd
+  with its p-well, so that wb1 carries only p+ nodes that a discharged pump holds a
+  diode under VDD. With it the forward bias from EN is at most 0.19-0.23 V over the
+  five corners (pfwd_v; signoff sim ... pump --corner <each>).
+- **The pump bench's burst loop asked for a restart after the last stop** (ff_hot: 'the
+  measure tb found nothing', every row of the bench void). Cause: the stops were
+  counted as mean x length of a 0/1 vector, 11.0000001 for 11, so the loop's
+  "k < count" held for the last stop. Fix: the counts are rounded (floor of count +
+  0.5), and counted from EN on.
+- **A restart 4 us after EN fell read 0.26-0.84 V** (pump_off's pfwd_restart_v over the
+  five corners; the start from a discharged pump in the same run 0.19-0.23 V). Cause:
+  the off mode resets the soft start but leaves the wells up (wb1 still about 3 V);
+  at the restart's first edge the bootstrapped rectifier, which conducts both ways,
+  joins the well to its doubler node still at VDD (no swing yet), the well falls by
+  0.7 V and n1 and the other doubler node stand over it. Restarting at full swing
+  instead would forward-bias the flying nodes over a well that has decayed. Not fixed
+  (row pump_restart_fwd pending): the off mode should take the wells and the stage
+  outputs down to the discharged state in a safe order, or the rectifiers should stay
+  off until their doubler node passes the well.
+- **The bandgap from off took 5-10 us to settle** (the bias and the bandgap switched off
+  with EN, started from EN at tt; vbg overshot to 1.7 V and rang). Cause: the
+  reference was designed to stay on: its amplifier's 20/20 mirror at 0.6 uA a side
+  (a pole near 0.4 us), the 1 pF Miller loop, the 6.6 pF input pair on the core's
+  533 kOhm, the dividers' 0.19 us. A kick of the core's nodes and a faster amplifier
+  (tail 4.8 uA, loads 20/5, Miller 4 pF) were tried: the loop rang or went negative.
+  Fix (first cut): the bandgap, its amplifier and the bias branch stay on with EN
+  low; the comparators, the linear stage, the timers and the clock are off. The off
+  mode then draws about 7-8 uA, over the 1 uA row (pending): a reference that starts
+  in a few hundred ns is the next step.

@@ -39,6 +39,19 @@ signoff/tektrs.toml`, the README's table) unless a design run is named.
 | F6 | Route resistance was missing | Routes outside the core as R and C in tektrs_rf, kept after drawing; the drawn core's bus resistance estimated from its widths and lengths as explicit resistors (the design notes give the squares); tx_sp and rx_trim with them at every corner | tektrs_rf holds the routes and the core's buses as resistors with their squares (design notes, Buses and routes as resistors); with them Tx loss 0.99-1.30 dB and Rx loss after trim 1.19-1.52 dB over the corners (rows 1.5 and 2 dB, met). The routes and buses cost 0.27 dB of Tx loss at tt (design run) |
 | F7 | The pump's transfer PMOS junctions forward-biased at restarts | The pump bench prints each transfer PMOS's greatest junction forward bias (row pump_pmos_fwd, 0.3 V) | pfwd_v 0.086-0.131 V from READY on over the five corners (row pump_pmos_fwd, 0.3 V, met); from EN to READY, with the wells still at 0 V, 0.97-1.19 V (pfwd_start_v, printed, not a row: the start from a discharged pump). Fix: the PMOS n-wells on a rectified stage input + VDD (design notes, failure 18) |
 
+## Review of the signed-off design
+
+The findings S1 to S7 of the review of the signed-off design (the design review, its
+section "Review of the signed-off design"): the pump's lines (S4, S5, S6), from the
+pump benches' runs at the five corners and pump_mc's samples (`signoff sim
+signoff/tektrs.toml BENCH --corner <each>`), not yet a sign-off run.
+
+| # | Finding | Test or run | Result |
+|---|---|---|---|
+| S4 | The pump's PMOS junctions forward-biased 0.97-1.19 V at every start | The pump bench judges the forward bias of every p+ node to its n-well, and of stage 2's p-well to its deep n-well, from EN (the start from a discharged pump included; row pump_pmos_fwd, 0.3 V); pump_off the same on the pump alone through a start, the off mode and a restart (row pump_off_start_fwd); the planted fault pump_rect_partner_gate (the rectifiers' gates back on the partner nodes) reads 0.465 V there at tt | Native NMOS pre-biases of the wells from vdd, a soft start of the drivers' swing from the first burst of the clock, bootstrapped gates on the wells' rectifiers, stage 1's deep n-well on vdd (design notes, failures met in part off): pfwd_v 0.189-0.229 V over the five corners (met); from READY on 0.060-0.142 V. A restart after 4 us of off mode, the wells still up, reads 0.26-0.84 V (pump_off, row pump_restart_fwd, pending: the off mode does not yet discharge the wells). EN to READY grew to 1.80 us at ss_cold (1.14 us at tt); EN to both wells at 3.3 V 1.61 us at ss_cold, over the architecture's 1 us budget |
+| S5 | The pump's wells to the substrate judged at the 5 V MOS range | Rows of each pump well to the substrate at the diodes' 5.0 V: wb1, wb2 (stage 2's PMOS n-well and isolating deep n-well), n2 (the linear stage's n-well), vdd (the rest), at every corner in the pump bench, and wb1, wb2, n2 in pump_mc's 30 samples at ff_cold and ss_cold | wb1 3.13-3.80 V, wb2 4.48-4.86 V (ff_hot), n2 4.46-4.65 V over the corners; in 30 samples at ff_cold wb2 4.858 V at the most (all met, 0.14 V of margin on wb2) |
+| S6 | No off mode; EN low drew 13-22 uA | pump_off: the pump alone from a discharged start, EN low for 4 us, EN high again; rows: VDD current 1-4 us after EN falls (1 uA), forward bias in the off mode, dnw_ok and dnw_hold low, dnw_ok back after the restart, the bias after it; the running current at every corner (pump bench, 200 uA) | The clock gated at the input, the comparators, the linear stage, the timers and the soft start off with EN; no junction forward-biased in the off mode (at most 0.033 V), restart 0.57-1.19 us (its forward bias, S4's line), bias 3.418-3.458 V after it. VDD with EN low 6.4-12.4 uA (7.9 uA at tt): not met, pending, as the bandgap, its amplifier and the bias branch stay on (from off the bandgap took 5-10 us to settle). Running 42.3-64.5 uA (51.3 uA at tt; the architecture's 30 uA at tt not met) |
+
 ## R12 record
 
 Runs at ss_cold, the final circuit, both decks run by ngspice 45 the same way (one
