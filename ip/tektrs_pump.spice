@@ -78,9 +78,12 @@
 * five corners, off_fwd_v), and a restart from it brings dnw_ok back in 0.57-1.19 us
 * (t_ok2_us; signoff sim ... pump_off --corner <each>, this part's runs). But a restart
 * while the wells are still up forward-biases by 0.26-0.84 V (pfwd_restart_v, 4 us of
-* off mode): the soft start begins with the doubler nodes at VDD under the wells, and
-* the bootstrapped rectifiers conduct both ways (the design notes, failures met in
-* part off). The bandgap,
+* off mode; 0.21-0.73 V after 300 ns and 0.24-0.75 V after 1 us at tt, ss_cold and
+* ff_hot, ff_hot the worst: design runs of pump_off with the restart moved): the first
+* edges of the full-swing bootstrap drive share the wells' charge with doubler nodes
+* still at VDD, while the other doubler node stays at the well's old level, and the
+* bootstrapped rectifiers conduct both ways (the design notes, failures met in part
+* off). The bandgap,
 * its amplifier and the bias branch stay on (the bias section): the off mode draws
 * 6.4-12.4 uA over the five corners (7.9 uA at tt; idd_off_ua, the same runs), over
 * the 1 uA row.
@@ -209,7 +212,10 @@ xl2 out dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.2
 * the clock is gated at the input (below). The bandgap stays on: from off it took 5-10 us
 * to settle (its amplifier's 20/20 mirror at 0.6 uA a side, the 1 pF Miller loop, the
 * 6.6 pF input pair on the core's 533 kOhm; design runs of the pump alone at tt), against
-* 2 us from EN to READY. With EN low the pump draws 6.4-12.4 uA: the bias branch, pbb,
+* 2 us from EN to READY; switched off with EN, it restarted in 2.5-4 us, or rang, in
+* every variant tried (the design notes, failures met in part off), and while it
+* starts dnw_ok compares VDNW with a vref still rising, so READY must wait for it.
+* With EN low the pump draws 6.4-12.4 uA: the bias branch, pbb,
 * the bandgap's core, its amplifier and the reference dividers on vbg (about 1.3 uA
 * each), and leakage (idd_off_ua; the figures in the pump's header).
 xrb  vdd nbb vss sky130_fd_pr__res_high_po w=0.35 l=1072.86

@@ -42,7 +42,11 @@ branch stay on: VDD draws 7.9 uA at tt, 6.4-12.4 uA over the five corners (pump_
 1-4 us after EN falls; the off mode's row of 1 uA is not met). EN high again brings
 READY back (dnw_ok 0.57-1.19 us after EN at the pump alone), but a restart while the
 pump's wells are still up forward-biases its junctions by up to 0.84 V (0.33 V at tt;
-pump_off, 4 us of off mode; the restart row is pending).
+pump_off, 4 us of off mode; the restart row is pending), and by up to 0.73 V after
+300 ns and 0.75 V after 1 us of off mode (ff_hot; 0.21 and 0.24 V at tt; design runs of
+pump_off with the restart moved, tt, ss_cold and ff_hot only). The bandgap stays on in
+the off mode: switched off with EN it took 2.5-4 us to settle or rang in every variant
+tried, and READY must not rise before the reference has settled (design notes).
 
 ## Interface rules
 

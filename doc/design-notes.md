@@ -461,3 +461,49 @@ from EN), unless named otherwise.
   low; the comparators, the linear stage, the timers and the clock are off. The off
   mode then draws about 7-8 uA, over the 1 uA row (pending): a reference that starts
   in a few hundred ns is the next step.
+
+Round 2 of part off (the off mode's current and the restart). Design runs of the bias
+and the bandgap from EN (a copy of the pump with the bandgap's sizes changed, EN low
+before, the clock running) and of pump_off with the restart moved; none of these
+changes is in the pump: the block stands as round 1 left it.
+
+- **Switched off with EN, the bandgap as drawn restarts in 3-4 us and overshoots to
+  1.7 V** (the bias's resistor and the pass PMOS's gate switched by EN, og held at vdd,
+  tt: vbg at 1.48-1.71 V from 0.7 to 3.9 us after EN). Cause: the start-up pulls og to
+  ground until vbg passes an NMOS threshold and leaves it there, and the loop (its
+  amplifier's tail 1.2 uA into 1 pF of Miller and the pass PMOS's 1.2 pF of gate) slews
+  og back up at about 1 V/us while the PNP nodes (qa, bb) still lag vbg. Not fixed.
+- **A smaller, faster loop rang instead** (pair 24/4, loads 8/8, tail 2.4 uA, Miller
+  0.24 pF, pass PMOS 10/2, vbg's own capacitor 0.1 pF, vref's 0.24 pF, vrn's 0.2 pF;
+  tt: 1.74 V at 0.7 us, 1.06 V at 1.3 us, settled only by 2.5 us; ss_cold settled by
+  3 us). Cause: the core's nodes are slow in themselves (bb about 88 kOhm into the
+  pair's gates, the 24 PNPs' junctions and the poly's own capacitance): the loop can't
+  cross over much above their poles, and a start that charges vbg fast outruns them.
+- **Pre-charging og to a replica's level** (a diode-connected 5/2 PMOS sunk by a copy of
+  nbb, on og until the clock's first burst; the pass PMOS then gives about twice that
+  current) took vbg up without overshoot but slowly (0.55 V at 0.7 us at tt with the smaller
+  capacitors: the pass PMOS's 5 uA into the core's and the dividers' capacitance), and with the follower start-up instead of the pull-down the core stuck
+  at ss_cold near vbg 0.58 V, qa equal to bb (a second zero-current state). Cause: the
+  charge of vbg's, vref's and vrn's capacitors; the follower lifts vbg only to an NMOS
+  threshold. Not fixed.
+- **READY rose with VDNW at 2.3-2.6 V while the reference was starting** (the same
+  runs, a restart 1 us after EN fell, tt and ss_cold). Cause: dnw_ok compares a tap of
+  VDNW with vref, and VDNW, still up from the last run, stands over a vref that is
+  still rising. So a bandgap switched off with EN needs READY held until the reference
+  has settled (a reference-ready condition in dnw_ok's gate, or a timer from EN), not
+  only a fast start. Not fixed; it is why the bandgap stays on.
+- **The off mode draws n2's decay from vdd.** n2's 2 pF reservoir sits on vdd, so the
+  1 uA that its divider draws as n2 decays (tau about 8 us) flows from vdd: about
+  0.7 uA of the 1-4 us window at tt, before the bandgap's share (estimate from the
+  sizes, not measured apart). An off mode within 1 uA must also take n2 down fast.
+- **The restart forward-biases at 300 ns and 1 us of off mode as at 4 us** (pump_off
+  with the restart moved; pfwd_restart_v): 300 ns 0.214 V at tt, 0.266 V at ss_cold,
+  0.733 V at ff_hot; 1 us 0.238, 0.260, 0.754 V (4 us: 0.33, 0.26-0.84 V, round 1).
+  Cause (tt, the waveforms at 4 us): in the off mode gb1 sits about VDD and wb1 at
+  2.8 V, so xrb1 conducts and h1b stands at wb1; at the restart the first edges of the
+  full-swing q2 kick ga1 low, xra1 shares wb1 with h1a (1.8 V): wb1 falls to 2.45 V
+  while h1b stays at 2.68 V (0.23 V); in stage 2 h2a stands 0.33 V over wb2 the same
+  way. Not fixed: the bootstrap's drive should wait until the drivers' swing passes
+  the wells' droop, or the off mode should take the stage outputs, the doubler nodes
+  and then the wells down to the discharged state (a discharger on a well to vss fights
+  the native pre-bias from vdd, which then draws its current for as long as EN is low).
