@@ -121,29 +121,32 @@
 * Bias currents below are at tt. MIM capacitance about 2 fF/um2.
 
 * --- small gates, 1.8 V, used only inside this block -----------------------------
+* Their PMOS are the kit's high-threshold pfet_01v8_hvt: an off pfet_01v8 leaks about
+* 56 nA per um at ff_hot, and the block's gates drew 1.04 uA with EN low (design run,
+* the pump alone, ff_hot), over the off mode's 1 uA on their own.
 .subckt tektrs_pump_inv a y vdd vss wn=0.42 wp=1 lch=0.15
 xn y a vss vss sky130_fd_pr__nfet_01v8 l={lch} w={wn} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 l={lch} w={wp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt l={lch} w={wp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends tektrs_pump_inv
 
 .subckt tektrs_pump_nand2 a b y vdd vss
 xna y a m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnb m b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tektrs_pump_nand2
 
 .subckt tektrs_pump_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb y b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb y b m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb y b m vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tektrs_pump_nor2
 
 * transmission gate, for the divider taps (about 1 V): s = 1 passes a to y
 .subckt tektrs_pump_tg a y s sb vdd vss
 xn a s y vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp a sb y vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp a sb y vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tektrs_pump_tg
 
 * analog switch for the dnw_ok comparator's taps (about 0.87 V): s = 1 passes a to y.
@@ -159,9 +162,9 @@ xp a sb y vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 m a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2 y a m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn3 vdd y m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 n a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp2 y a n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp3 vss y n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 n a vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2 y a n vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3 vss y n vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tektrs_pump_st
 
 * comparator: out high when a > b. Two stages, so that a few mV of overdrive turn the
@@ -202,23 +205,22 @@ xl2 out dl vdd vdd sky130_fd_pr__pfet_01v8 l={ll} w={wl} ad={wl*0.29} as={wl*0.2
 
 .subckt tektrs_pump clk en vdnw dnw_ok dnw_hold vdd vss
 
-* --- bias: about 1.2 uA at tt ------------------------------------------------------
-* 1 MOhm into a diode-connected NMOS (W/L = 2/2): nbb, always on, the bandgap's
-* amplifier's tail. pbb: a quarter of it through a diode-connected PMOS, always on, the
-* bandgap's start-up. The comparators' and the linear stage's tails mirror nb, and the
-* comparators' second stages take pb: copies of nbb and pbb switched by en (the off mode,
-* the review of the signed-off design, S6). With en low xnbo holds nb at vss and xpbo
-* pb at vdd: every comparator and amplifier but the bandgap's carries no current, and
-* the clock is gated at the input (below). The bandgap stays on: from off it took 5-10 us
-* to settle (its amplifier's 20/20 mirror at 0.6 uA a side, the 1 pF Miller loop, the
-* 6.6 pF input pair on the core's 533 kOhm; design runs of the pump alone at tt), against
-* 2 us from EN to READY; switched off with EN, it restarted in 2.5-4 us, or rang, in
-* every variant tried (the design notes, failures met in part off), and while it
-* starts dnw_ok compares VDNW with a vref still rising, so READY must wait for it.
-* With EN low the pump draws 6.4-12.4 uA: the bias branch, pbb,
-* the bandgap's core, its amplifier and the reference dividers on vbg (about 1.3 uA
-* each), and leakage (idd_off_ua; the figures in the pump's header).
-xrb  vdd nbb vss sky130_fd_pr__res_high_po w=0.35 l=1072.86
+* --- bias: about 1.2 uA at tt, a tenth of it with EN low (the idle reference) ---------
+* 1 MOhm into a diode-connected NMOS (W/L = 2/2): nbb, the bandgap's amplifier's tail.
+* pbb: a quarter of it through a diode-connected PMOS, the bandgap's start-up. The
+* comparators' and the linear stage's tails mirror nb, and the comparators' second
+* stages take pb: copies of nbb and pbb switched by en. With en low (the off mode, the
+* review of the signed-off design, S6) xnbo holds nb at vss and xpbo pb at vdd: every
+* comparator and amplifier but the bandgap's carries no current, and the clock is gated
+* at the input (below). The bandgap does not stop: it idles at a tenth of its current
+* (the bandgap's section), and so does this branch: xbe shorts a further 9 MOhm
+* (res_high_po 0.35 x 9656 um) in series with the 1 MOhm only while en is high. The
+* bandgap switched off with EN took 2.5-4 us to settle from zero, or rang, in every
+* variant tried, and while it starts dnw_ok compares VDNW with a vref still rising
+* (the design notes, failures met in part off).
+xrbx vdd vbt vss sky130_fd_pr__res_high_po w=0.35 l=9656
+xbe  vbt enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb  vbt nbb vss sky130_fd_pr__res_high_po w=0.35 l=1072.86
 xdb  nbb nbb vss vss sky130_fd_pr__nfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpn  pbb nbb vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd  pbb pbb vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -263,18 +265,39 @@ xq2_21 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_22 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_23 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_24 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr2a vbg qa vss sky130_fd_pr__res_high_po w=1.41 l=2350
-xr2b vbg bb vss sky130_fd_pr__res_high_po w=1.41 l=2350
-xr1  bb qb vss  sky130_fd_pr__res_high_po w=1.41 l=353
-* amplifier, tail 1.2 uA: pair 80/10 (0.12 mV a device by the kit's Vt mismatch) and
-* loads 20/20 (0.29 mV), small against Vbe's; its offset reaches vbg times 1 + R2/R1 =
-* 7.7. In 30 mismatch samples at tt, vbg's sigma is 2.7 mV with the resistors and PNPs
-* (signoff sim ... pump_thr --corner tt --samples 30). bb on inp: vbg rising raises bb
-* more than qa, og rises and the pass PMOS gives less.
-xbga bb qa og nbb vdd vss tektrs_pump_ota tw=2 wi=80 li=10 wl=20 ll=20
-* pass PMOS from vdd, long channel (20/7); 1 pF MIM (22 x 22 um) from its gate to vbg:
-* the loop's Miller compensation
-xmbg vbg og vdd vdd sky130_fd_pr__pfet_01v8 l=7 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr2a vbg qa2 vss sky130_fd_pr__res_high_po w=1.41 l=2350
+xr2b vbg bb2 vss sky130_fd_pr__res_high_po w=1.41 l=2350
+xr1  bb qb2 vss  sky130_fd_pr__res_high_po w=1.41 l=356.6
+* The idle reference (EN low, S6): each of R1, R2a, R2b has a further resistor in series
+* that a low-threshold NMOS (gate en, its nodes at Vbe, about 0.6-0.8 V) shorts while en
+* is high. With en low the core carries a tenth of its current, so Vbe falls by
+* Vt ln 10; R2/R1 rises from 6.66 to about 7.4 by the same PTAT amount (ln 10 / ln 24 =
+* 0.72), so that vbg stays near its running value at every temperature: R1 x 10
+* (735 um at w 0.35), R2 x 11.1 (5482 um at w 0.35; lengths set by design runs, the idle
+* vbg 1.238 V against 1.229 V running at ff_hot, 10 us of idle). The dividers on vbg are
+* cut at both ends (xdrt, xdrb, xdnt, xdnb), so vref and vrn hold their charge, and the
+* amplifier's tail and the start-up run at a tenth. A restart then begins with every
+* node of the reference near its value, not from zero. The switches' resistance is under
+* 1 kOhm against 80 and 533 kOhm.
+xr2ax qa2 qa vss sky130_fd_pr__res_high_po w=0.35 l=5482
+xr2bx bb2 bb vss sky130_fd_pr__res_high_po w=0.35 l=5482
+xr1x  qb2 qb vss sky130_fd_pr__res_high_po w=0.35 l=735
+xw2a qa2 en qa vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw2b bb2 en bb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw1  qb2 en qb vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* amplifier, tail 2.4 uA (tw = 4): pair 24/4 (0.34 mV a device by the kit's Vt
+* mismatch), loads 8/8 (0.73 mV a device, counted at about a third: their gm against the
+* pair's in weak inversion); its offset reaches vbg times 1 + R2/R1 = 7.7. The first
+* round's pair 80/10 and loads 20/20 (0.12 and 0.29 mV) put 6.6 pF on the core's nodes
+* and a pole near 0.4 us in the mirror: the loop took 5-10 us from a disturbance and
+* rang. These sizes settle vbg within 1% in 0.8-1.0 us from the idle state at tt and
+* ss_cold (design runs of the pump alone). bb on inp: vbg rising raises bb more than qa,
+* og rises and the pass PMOS gives less.
+xbga bb qa og nbb vdd vss tektrs_pump_ota tw=4 wi=24 li=4 wl=8 ll=8
+* pass PMOS from vdd, 10/2 (the first round's 20/7 put 1.2 pF on og); 1 pF MIM (22 x 22
+* um) from its gate to vbg: the loop's Miller compensation (0.5 pF settled no faster and
+* overshot more at restarts; design runs)
+xmbg vbg og vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbg og vbg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * start-up: while vbg is under an NMOS threshold, xsu1 is off, pbb's 0.3 uA (xsu2) lifts
 * sx and xsu3 pulls og down, turning the pass PMOS on; once vbg is up, the long xsu1
@@ -287,13 +310,20 @@ xsu3 og sx vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * vrn = 0.72 vbg likewise (720 of 1000 um at w 0.35, about 1 MOhm, 0.45 pF): a divider of
 * its own for the two regulation comparators, so that their switching at every stop and
 * restart stays off vref (in the first round the comparators' switching pulled the
-* shared reference by 35 mV at tt without its capacitors; design run, the pump alone)
-xrv1 vbg vref vss sky130_fd_pr__res_high_po w=0.69 l=560
-xrv2 vref vss vss sky130_fd_pr__res_high_po w=0.69 l=1440
+* shared reference by 35 mV at tt without its capacitors; design run, the pump alone).
+* Each divider is cut at both ends with EN low (the idle reference): a 16/0.15 PMOS from
+* vbg (its n-well on vbg; about 1 kOhm at ss_cold, 0.1% of the divider) and a 2/0.15 NMOS
+* to vss.
+xrv1 vbgr vref vss sky130_fd_pr__res_high_po w=0.69 l=560
+xrv2 vref vrvb vss sky130_fd_pr__res_high_po w=0.69 l=1440
+xdrt vbgr enb vbg vbg sky130_fd_pr__pfet_01v8 l=0.15 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdrb vrvb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcvr vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcbv vbg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrn1 vbg vrn vss sky130_fd_pr__res_high_po w=0.35 l=280
-xrn2 vrn vss vss sky130_fd_pr__res_high_po w=0.35 l=720
+xrn1 vbgn vrn vss sky130_fd_pr__res_high_po w=0.35 l=280
+xrn2 vrn vrnb vss sky130_fd_pr__res_high_po w=0.35 l=720
+xdnt vbgn enb vbg vbg sky130_fd_pr__pfet_01v8 l=0.15 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdnb vrnb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrn vrn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * --- divider on VDNW: 4028 um of res_high_po at w 0.69 (about 2 MOhm, 1.7 uA) -------
@@ -330,10 +360,25 @@ xce0 treg vss  sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
 * and every MIM under 3.89 V (row 5.0 V; vdnw_max_v, mim_max_v, signoff sim ... pump).
 * speed-up capacitors 0.1 pF from n2 (7 x 7 um) and 0.34 pF under ts (13 x 13 um), as
 * on VDNW's divider; tr hangs off ts through 32.4 um and follows it.
+* With EN low the divider is cut at its top (xs2t): n2 then keeps its charge instead of
+* drawing about 1 uA from vdd through its reservoir (on vdd) as it decays (the off
+* mode's current), and the taps fall to vss, so that at a restart the restart
+* comparator finds n2 "below" at once. Cut at the bottom instead, the taps floated up
+* to n2 and took 0.75 us to come down through the string at a restart: the clock first
+* ran 0.75 us after EN (design run, the pump alone, ss_cold). xs2t is a 5 V PMOS in an
+* n-well on n2 (|Vgs| up to n2, under 5.5 V), its gate la from a level shifter in n2's
+* domain (xla-xld, no static current): la at vss while en is high, at n2 while en is
+* low. The speed-up capacitor hangs on the switched top n2t, so that the taps jump to
+* their ratio as the switch closes. xs2t's few kOhm are 0.1% of the string.
+xla  la en vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xlb  lb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xlc  la lb n2 n2 sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.25 as=0.25 pd=2.04 ps=2.04
+xld  lb la n2 n2 sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 ad=0.25 as=0.25 pd=2.04 ps=2.04
+xs2t n2t la n2 n2 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xs0 ts vss vss sky130_fd_pr__res_high_po w=0.35 l=867.1
 xs1 tr ts vss  sky130_fd_pr__res_high_po w=0.35 l=32.4
-xs2 n2 tr vss  sky130_fd_pr__res_high_po w=0.35 l=3117.6
-xcs2 n2 ts  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xs2 n2t tr vss  sky130_fd_pr__res_high_po w=0.35 l=3117.6
+xcs2 n2t ts  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcs0 ts vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * --- linear output stage: VDNW from n2 ----------------------------------------------
@@ -508,8 +553,12 @@ xsr  sg sm vss sky130_fd_pr__res_high_po w=0.35 l=634
 xsn  sm stn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsc  sg vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xss  vdrv sg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* xsd holds vdrv at vss until the start, so that the first edges carry no swing
-xsd  vdrv stq vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xsd holds vdrv at vss from EN until the start, so that the first edges carry no
+* swing; not with EN low, where xss's leakage (40 um at Vgs 0, about 1.5 uA at ff_hot)
+* ran through it to vss: vdrv floats up to VDD then, and xsd takes it down at EN, in tens
+* of ns, before the clock's first burst
+xsd  vdrv stq vsde vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsde vsde en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcd  vdrv vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * --- stage 1: vdd -> n1 ------------------------------------------------------------
