@@ -2,8 +2,8 @@
 *
 * clk     25 MHz pump clock from the pins
 * en      enable: low is the off mode (below): the clock gated at the input, dnw_ok and
-*         dnw_hold low, the comparators and amplifiers but the bandgap's off
-* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.404-3.466 V from 2 us
+*         dnw_hold low, the comparators and amplifiers off, the bandgap idling
+* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.369-3.447 V from 2 us
 *         after EN over the five corners, whatever VDD (from its bandgap, not from VDD;
 *         signoff sim ... pump --corner <each>, this part's design runs)
 * dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V, and
@@ -65,31 +65,36 @@
 * 1 pF flying capacitors the pump took 1.08 us to 3.3 V at ss_cold without these
 * diodes, 0.80 us with them (design runs, the pump alone). With the off mode and the
 * soft start the clock first runs 0.2-0.3 us after EN (the comparators wake with nb),
-* and the drivers' swing rises over the next 0.1-0.3 us. EN to both deep n-wells at
-* 3.3 V: 1.61 us at ss_cold, 0.97 us at tt, 0.66-0.74 us at ff (the architecture's
-* budget, 1 us, is not met at ss_cold and ss_hot, 1.28 us); EN to READY 1.80 us at
-* ss_cold, 1.14 us at tt (t_33_us, t_ok_us; signoff sim ... pump --corner <each>,
-* this part's runs).
+* and the drivers' swing rises over the next 0.1-0.3 us; from a discharged pump the
+* bandgap starts from its idle state at the operating point. EN to both deep n-wells at
+* 3.3 V: 1.64 us at ss_cold, 1.03 us at tt, 0.75-0.88 us at ff (the architecture's
+* budget, 1 us, is not met at tt, ss_cold and ss_hot, 1.62 us); EN to READY 1.84 us at
+* ss_cold, 1.22 us at tt, 0.87-1.78 us over the five corners (t_33_us, t_ok_us; signoff
+* sim ... pump --corner <each>, this part's runs).
 *
 * The off mode (EN low; the review of the signed-off design, S6): the clock is gated at
 * the input, the comparators', the linear stage's and the timers' currents are off (nb
-* at vss, pb at vdd), the soft start is reset (vdrv at vss) and the wells are left to
-* decay by their own leakage: no junction forward-biases (at most 0.033 V over the
-* five corners, off_fwd_v), and a restart from it brings dnw_ok back in 0.57-1.19 us
-* (t_ok2_us; signoff sim ... pump_off --corner <each>, this part's runs). But a restart
-* while the wells are still up forward-biases by 0.26-0.84 V (pfwd_restart_v, 4 us of
-* off mode; 0.21-0.73 V after 300 ns and 0.24-0.75 V after 1 us at tt, ss_cold and
-* ff_hot, ff_hot the worst: design runs of pump_off with the restart moved): the first
-* edges of the full-swing bootstrap drive share the wells' charge with doubler nodes
-* still at VDD, while the other doubler node stays at the well's old level, and the
-* bootstrapped rectifiers conduct both ways (the design notes, failures met in part
-* off). The bandgap,
-* its amplifier and the bias branch stay on (the bias section): the off mode draws
-* 6.4-12.4 uA over the five corners (7.9 uA at tt; idd_off_ua, the same runs), over
-* the 1 uA row.
+* at vss, pb at vdd), the soft start is reset, the divider on n2 is cut at its top (n2
+* keeps its charge) and the bandgap idles at a tenth of its current with its dividers
+* cut, so that vbg, vref and vrn stay near their values (the bandgap's section). VDD
+* draws 0.42-0.87 uA 1-4 us after EN falls over the five corners (0.57 uA at tt; row
+* 1 uA; idd_off_ua, signoff sim ... pump_off --corner <each>, this part's runs): the idle
+* bandgap and bias about 0.5 uA, the rest leakage, the small gates' PMOS being the
+* kit's high-threshold ones. No junction forward-biases in the off mode (at most
+* 0.020 V, off_fwd_v), and a restart after 4 us of it brings dnw_ok back in
+* 0.64-1.45 us (t_ok2_us) with VDNW at 3.371-3.434 V from 2 us on (vdnw_v; the same
+* runs). The restart's forward bias is 0.17-0.24 V at tt, ss_cold and ss_hot, but
+* 0.34 V at ff_cold and 0.63 V at ff_hot (pfwd_restart_v; row 0.3 V, pending): the
+* wells stay up in the off mode, and at the restart the full-swing bootstrap drive turns
+* a rectifier on while the drivers' soft start has barely begun, so the well shares its
+* charge with a doubler node still near VDD while the other doubler node stands at the
+* well's old level (stage 2 at ff_hot: h2a 0.63 V over wb2; the design notes, failures
+* met in part off).
 *
 * Regulation (design review R2), round 2: a window that does not move with VDD. A
-* bandgap on the kit's PNP (vbg 1.220-1.227 V over the five corners) gives two
+* bandgap on the kit's PNP (vbg 1.220-1.227 V over the five corners in round 2; 1.2271 V
+* at tt with this part's amplifier, 1.2273 V before it: vbg_v, signoff sim ... pump_thr
+* --corner tt) gives two
 * references, vrn and vref, each 0.72 vbg (about 0.88 V). n2 is regulated by gating the
 * clock: two comparators on a divider on n2 and a latch stop the clock as n2 passes
 * 4.09 V and restart it under 3.94 V (tt; 4.07-4.09 V and 3.90-3.94 V over the corners;

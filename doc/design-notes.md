@@ -463,47 +463,72 @@ from EN), unless named otherwise.
   in a few hundred ns is the next step.
 
 Round 2 of part off (the off mode's current and the restart). Design runs of the bias
-and the bandgap from EN (a copy of the pump with the bandgap's sizes changed, EN low
-before, the clock running) and of pump_off with the restart moved; none of these
-changes is in the pump: the block stands as round 1 left it.
+and the bandgap from EN (a copy of the pump with the bandgap changed, EN low before, the
+clock running), of an idle deck (EN low for 10 us after a run) and of pump_off and the
+pump bench (signoff sim ... --corner <each>).
 
-- **Switched off with EN, the bandgap as drawn restarts in 3-4 us and overshoots to
-  1.7 V** (the bias's resistor and the pass PMOS's gate switched by EN, og held at vdd,
-  tt: vbg at 1.48-1.71 V from 0.7 to 3.9 us after EN). Cause: the start-up pulls og to
-  ground until vbg passes an NMOS threshold and leaves it there, and the loop (its
-  amplifier's tail 1.2 uA into 1 pF of Miller and the pass PMOS's 1.2 pF of gate) slews
-  og back up at about 1 V/us while the PNP nodes (qa, bb) still lag vbg. Not fixed.
-- **A smaller, faster loop rang instead** (pair 24/4, loads 8/8, tail 2.4 uA, Miller
-  0.24 pF, pass PMOS 10/2, vbg's own capacitor 0.1 pF, vref's 0.24 pF, vrn's 0.2 pF;
-  tt: 1.74 V at 0.7 us, 1.06 V at 1.3 us, settled only by 2.5 us; ss_cold settled by
-  3 us). Cause: the core's nodes are slow in themselves (bb about 88 kOhm into the
-  pair's gates, the 24 PNPs' junctions and the poly's own capacitance): the loop can't
-  cross over much above their poles, and a start that charges vbg fast outruns them.
-- **Pre-charging og to a replica's level** (a diode-connected 5/2 PMOS sunk by a copy of
-  nbb, on og until the clock's first burst; the pass PMOS then gives about twice that
-  current) took vbg up without overshoot but slowly (0.55 V at 0.7 us at tt with the smaller
-  capacitors: the pass PMOS's 5 uA into the core's and the dividers' capacitance), and with the follower start-up instead of the pull-down the core stuck
-  at ss_cold near vbg 0.58 V, qa equal to bb (a second zero-current state). Cause: the
-  charge of vbg's, vref's and vrn's capacitors; the follower lifts vbg only to an NMOS
-  threshold. Not fixed.
-- **READY rose with VDNW at 2.3-2.6 V while the reference was starting** (the same
-  runs, a restart 1 us after EN fell, tt and ss_cold). Cause: dnw_ok compares a tap of
-  VDNW with vref, and VDNW, still up from the last run, stands over a vref that is
-  still rising. So a bandgap switched off with EN needs READY held until the reference
-  has settled (a reference-ready condition in dnw_ok's gate, or a timer from EN), not
-  only a fast start. Not fixed; it is why the bandgap stays on.
-- **The off mode draws n2's decay from vdd.** n2's 2 pF reservoir sits on vdd, so the
-  1 uA that its divider draws as n2 decays (tau about 8 us) flows from vdd: about
-  0.7 uA of the 1-4 us window at tt, before the bandgap's share (estimate from the
-  sizes, not measured apart). An off mode within 1 uA must also take n2 down fast.
-- **The restart forward-biases at 300 ns and 1 us of off mode as at 4 us** (pump_off
-  with the restart moved; pfwd_restart_v): 300 ns 0.214 V at tt, 0.266 V at ss_cold,
-  0.733 V at ff_hot; 1 us 0.238, 0.260, 0.754 V (4 us: 0.33, 0.26-0.84 V, round 1).
-  Cause (tt, the waveforms at 4 us): in the off mode gb1 sits about VDD and wb1 at
-  2.8 V, so xrb1 conducts and h1b stands at wb1; at the restart the first edges of the
-  full-swing q2 kick ga1 low, xra1 shares wb1 with h1a (1.8 V): wb1 falls to 2.45 V
-  while h1b stays at 2.68 V (0.23 V); in stage 2 h2a stands 0.33 V over wb2 the same
-  way. Not fixed: the bootstrap's drive should wait until the drivers' swing passes
-  the wells' droop, or the off mode should take the stage outputs, the doubler nodes
-  and then the wells down to the discharged state (a discharger on a well to vss fights
-  the native pre-bias from vdd, which then draws its current for as long as EN is low).
+- **Switched off with EN, the bandgap as drawn restarted in 3-4 us and overshot to
+  1.7 V** (the bias's resistor and the pass PMOS's gate switched by EN, tt: vbg at
+  1.48-1.71 V from 0.7 to 3.9 us after EN). Cause: the start-up pulls og to ground until
+  vbg passes an NMOS threshold and leaves it there, and the loop (a 1.2 uA tail into
+  1 pF of Miller and the pass PMOS's 1.2 pF of gate) slews og back at about 1 V/us
+  while the PNP nodes (qa, bb) still lag vbg. Fix: the bandgap no longer stops (below).
+- **A smaller, faster loop rang from zero** (pair 24/4, loads 8/8, tail 2.4 uA, Miller
+  0.24 pF, pass PMOS 10/2, vbg's, vref's and vrn's capacitors 0.1, 0.24, 0.2 pF; tt:
+  1.74 V at 0.7 us, 1.06 V at 1.3 us, settled by 2.5 us). Cause: the core's nodes are
+  slow in themselves (bb about 88 kOhm into the pair's gates, the PNPs, the poly's own
+  capacitance), and a start that charges vbg fast outruns them.
+- **Pre-charging og to a replica's level, with a boost timer and vbg, qa and bb shorted
+  while it ran, still overshot by 5-20% at ss_cold** (sink 3 x nominal for 0.2-0.45 us).
+  Cause: the low-threshold switch from vbg to qa stops clamping once vbg is a threshold
+  over qa (VGS 0.8 V at ss_cold), the timer's length moves with the corner, and the
+  original start-up fired again at release (its threshold near 0.8 V at ss_cold). With
+  the follower start-up instead the core stuck at ss_cold near vbg 0.58 V, qa equal to
+  bb (a second zero-current state).
+- **READY rose with VDNW at 2.3-2.6 V while the reference was starting** (the same runs,
+  a restart 1 us after EN fell, tt and ss_cold). Cause: dnw_ok compares a tap of VDNW
+  with vref, and VDNW, still up from the last run, stood over a vref still rising. A
+  bandgap that stops needs READY held until it has settled; the idle bandgap avoids it
+  (vref held on its capacitor: READY came with VDNW at 3.44-3.46 V in every restart run).
+- **Fix: the bandgap idles at a tenth of its current with EN low.** Series resistors
+  (R1 x 10, R2 x 11.1) shorted by low-threshold NMOS while en is high; R2/R1 rises by
+  ln 10 / ln 24 as Vbe falls by Vt ln 10, both PTAT, so vbg holds (1.238 V idling against
+  1.229 V running, ff_hot, 10 us); the dividers on vbg are cut at both ends (vref and vrn
+  keep their charge); the bias branch's 1 MOhm gets 9 MOhm more. With the faster
+  amplifier (pair 24/4, loads 8/8, tail 2.4 uA, Miller 1 pF, pass 10/2) vbg is within
+  1% 0.8-1.0 us after EN at tt and ss_cold, from the idle state at the operating point
+  and after an off mode (design runs). R1 went from 353 to 356.6 um for the new
+  amplifier's offset: vbg 1.2271 V at tt against 1.2273 V before (pump_thr's vbg_v).
+- **The small gates leaked 1.04 uA at ff_hot with EN low** (the idle deck, each gate's
+  vdd on its own source: 56 nA per um of off pfet_01v8). Fix: their PMOS are the kit's
+  pfet_01v8_hvt. The off mode at ff_hot then read 0.77-0.94 uA in the idle deck.
+- **The soft start's header leaked into xsd with EN low** (xss 40 um at VGS 0 into xsd,
+  which held vdrv at vss: 1.6 uA of the 3.6 uA at ff_hot). Fix: xsd conducts only with en
+  high (a series NMOS on en); vdrv floats to VDD in the off mode and xsd takes it down at
+  EN before the clock's first burst.
+- **n2's decay drew its divider's current from vdd** (its reservoir sits on vdd: about
+  0.7 uA of the window at tt). Fix: the divider on n2 is cut with EN low. Cut at its
+  bottom, the taps floated up to n2 and took 0.75 us to come down at a restart, so the
+  clock first ran 0.75 us after EN and READY came 1.92-1.96 us after EN at ss_cold and
+  ss_hot (pump_off's t_ok2_us). Fix: the cut is at the top, a 5 V PMOS driven by a level
+  shifter in n2's domain, the speed-up capacitor on the switched top: the restart's READY
+  0.64-1.45 us over the five corners.
+- **The restart still forward-biases at ff: 0.34 V at ff_cold, 0.63 V at ff_hot**
+  (pump_off's pfwd_restart_v, 4 us of off mode; 0.17-0.24 V at tt, ss_cold, ss_hot).
+  Cause (ff_hot, the waveforms): the wells stay up in the off mode (wb1 3.75 V, wb2
+  4.80 V); at the restart xsd takes vdrv from VDD to vss, the phase that rested high
+  falls by VDD and the rectifier whose gate the full-swing bootstrap drive kicks low
+  joins wb2 to h2b (2.5 V) while h2a, its rectifier off, stays at 3.6 V: h2a 0.63 V over
+  wb2. With vdrv held at vss in the off mode (round 1) it read 0.84 V. Not fixed (row
+  pump_restart_fwd pending): the rectifiers should conduct only from the doubler node
+  to the well at a restart (hold both gates at the well until the drive's swing passes
+  the well's droop, or skip the soft start while the wells are still up), or the off
+  mode should take the stage outputs, the doubler nodes and then the wells down to VDD
+  in that order (PMOS to vdd from each, gated through level shifters in each well's
+  domain: the discharge returns into vdd, not from it).
+- **At a restart vbg sags by about 9% for 0.3 us.** At EN the core's current rises
+  tenfold and the dividers reconnect: vbg fell to 1.12 V at ss_cold and was within 1%
+  0.7-0.95 us after EN (design runs, a restart 1 us after EN fell). Not a failure of a
+  row (the restart's READY 0.64-1.45 us, its bias 3.371-3.434 V), recorded for the next
+  step: a 80-240 fF capacitor from enb to og (to step og with the pass current) moved
+  READY by 0.04-0.11 us and is not in the pump.
