@@ -84,7 +84,10 @@
 * 0.020 V, off_fwd_v), and a restart after 4 us of it brings dnw_ok back in
 * 0.64-1.45 us (t_ok2_us) with VDNW at 3.371-3.434 V from 2 us on (vdnw_v; the same
 * runs). The restart's forward bias is 0.17-0.24 V at tt, ss_cold and ss_hot, but
-* 0.34 V at ff_cold and 0.63 V at ff_hot (pfwd_restart_v; row 0.3 V, pending): the
+* 0.34 V at ff_cold and 0.63 V at ff_hot (pfwd_restart_v; row 0.3 V, pending; after
+* 300 ns and 1 us of off mode 0.13-0.25 V at tt and ss, 0.32 and 0.33 V at ff_cold,
+* 0.61 and 0.62 V at ff_hot, READY back 0.16-0.54 and 0.64-1.06 us after EN: design
+* runs of pump_off with the restart moved, the five corners): the
 * wells stay up in the off mode, and at the restart the full-swing bootstrap drive turns
 * a rectifier on while the drivers' soft start has barely begun, so the well shares its
 * charge with a doubler node still near VDD while the other doubler node stands at the

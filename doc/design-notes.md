@@ -514,7 +514,9 @@ pump bench (signoff sim ... --corner <each>).
   shifter in n2's domain, the speed-up capacitor on the switched top: the restart's READY
   0.64-1.45 us over the five corners.
 - **The restart still forward-biases at ff: 0.34 V at ff_cold, 0.63 V at ff_hot**
-  (pump_off's pfwd_restart_v, 4 us of off mode; 0.17-0.24 V at tt, ss_cold, ss_hot).
+  (pump_off's pfwd_restart_v, 4 us of off mode; 0.17-0.24 V at tt, ss_cold, ss_hot;
+  after 300 ns and 1 us of off mode 0.61 and 0.62 V at ff_hot, 0.32 and 0.33 V at
+  ff_cold, 0.13-0.25 V elsewhere: pump_off with the restart moved).
   Cause (ff_hot, the waveforms): the wells stay up in the off mode (wb1 3.75 V, wb2
   4.80 V); at the restart xsd takes vdrv from VDD to vss, the phase that rested high
   falls by VDD and the rectifier whose gate the full-swing bootstrap drive kicks low
@@ -526,6 +528,15 @@ pump bench (signoff sim ... --corner <each>).
   mode should take the stage outputs, the doubler nodes and then the wells down to VDD
   in that order (PMOS to vdd from each, gated through level shifters in each well's
   domain: the discharge returns into vdd, not from it).
+- **Taking the stages' p+ nodes to VDD in the off mode made every start worse** (PMOS
+  from each doubler node, flying node, n1 and n2 to vdd, gated through level shifters
+  in wb1's and wb2's domains; pump_off at ff_hot: off mode 0.80 V, start 0.49 V, restart
+  0.76 V). Causes: the PMOS conduct both ways, so with EN low they also lift a
+  discharged node to VDD over a well that its native pre-bias holds 0.2-0.3 V lower;
+  n2 taken under VDNW forward-biases the linear stage's mirror (vdnw's p+ in n2's
+  n-well, 0.80 V); and at the restart xsd's step of vdrv from VDD to vss pulls the
+  nodes on p2 under n1, whose p-well junctions drag n1 and, through xcw2, wb2 down with
+  them (h2b 0.76 V over wb2 at the worst, 170 ns after EN). Not in the pump.
 - **At a restart vbg sags by about 9% for 0.3 us.** At EN the core's current rises
   tenfold and the dividers reconnect: vbg fell to 1.12 V at ss_cold and was within 1%
   0.7-0.95 us after EN (design runs, a restart 1 us after EN fell). Not a failure of a
