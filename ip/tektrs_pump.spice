@@ -40,10 +40,12 @@
 * and each well's rectifiers have bootstrapped gates, so that they conduct at any swing.
 * The greatest forward bias of a p+ node to these wells, of vdnw and vg to the linear
 * stage's n-well on n2, and of stage 2's p-well to its deep n-well, from EN to the end
-* of the run: 0.189-0.229 V over the five corners (row 0.3 V; pfwd_v; from READY on
-* 0.060-0.142 V, pfwd_run_v; signoff sim ... pump --corner <each>, this part's runs).
-* The wells to the substrate (the diodes' 5.0 V): wb1 3.13-3.80 V, wb2 4.48-4.86 V, n2
-* 4.46-4.65 V (wb1_sub_v, wb2_sub_v, n2_sub_v; the same runs).
+* of the run: 0.166-0.242 V over the five corners (row 0.3 V; pfwd_v; from READY on
+* 0.052-0.151 V, pfwd_run_v; signoff sim ... pump --corner <each>, this part's runs).
+* The wells to the substrate (the diodes' 5.0 V): wb1 3.12-3.79 V, wb2 4.41-4.88 V, n2
+* 4.33-4.72 V (wb1_sub_v, wb2_sub_v, n2_sub_v; the same runs); in pump_mc's 30 samples
+* at ff_cold wb2 4.894 V and n2 4.769 V at the most (signoff sim ... pump_mc --corner
+* ff_cold --samples 30).
 *
 * Layout needs (not in the MOS models): the 5 V NMOS of each stage sit in their own
 * p-well isolated by a deep n-well; stage 1's p-well and its deep n-well on vdd (no bias
