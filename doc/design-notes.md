@@ -499,10 +499,11 @@ pump bench (signoff sim ... --corner <each>).
   1% 0.8-1.0 us after EN at tt and ss_cold, from the idle state at the operating point
   and after an off mode (design runs). R1 went from 353 to 356.6 um for the new
   amplifier's offset: vbg 1.2271 V at tt against 1.2273 V before (pump_thr's vbg_v).
-- **The faster amplifier's offset widens VDNW's spread** (pump_mc, 30 samples): VDNW
-  from 2 us 3.384-3.484 V at ss_cold (sigma 24 mV, 20 mV before) and 3.386-3.461 V at
-  ff_cold (sigma 19 mV); the window's 3.5 V row holds with 16 mV to spare at ss_cold.
-  Not a failure of a row; a larger pair (48/4) would halve its share at some speed.
+- **VDNW's spread in mismatch after the amplifier's change** (pump_mc, 30 samples):
+  from 2 us 3.384-3.484 V at ss_cold (sigma 24 mV, 20 mV in round 1's run) and
+  3.386-3.461 V at ff_cold (sigma 19 mV, 32 mV before); the window's 3.5 V row holds
+  with 16 mV to spare at ss_cold. Not a failure of a row; a larger pair (48/4) would
+  halve the amplifier's share at some cost in speed (not run).
 - **The small gates leaked 1.04 uA at ff_hot with EN low** (the idle deck, each gate's
   vdd on its own source: 56 nA per um of off pfet_01v8). Fix: their PMOS are the kit's
   pfet_01v8_hvt. The off mode at ff_hot then read 0.77-0.94 uA in the idle deck.
