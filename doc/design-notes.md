@@ -460,7 +460,8 @@ from EN), unless named otherwise.
   Fix (first cut): the bandgap, its amplifier and the bias branch stay on with EN
   low; the comparators, the linear stage, the timers and the clock are off. The off
   mode then draws about 7-8 uA, over the 1 uA row (pending): a reference that starts
-  in a few hundred ns is the next step.
+  in a few hundred ns is the next step. (Round 2 below replaced this: the bandgap
+  idles at a tenth of its current.)
 
 Round 2 of part off (the off mode's current and the restart). Design runs of the bias
 and the bandgap from EN (a copy of the pump with the bandgap changed, EN low before, the
