@@ -3,7 +3,7 @@
 * clk     25 MHz pump clock from the pins
 * en      enable: low is the off mode (below): the clock gated at the input, dnw_ok and
 *         dnw_hold low, the comparators and amplifiers off, the bandgap idling
-* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.369-3.447 V from 2 us
+* vdnw    output, the deep n-wells' bias (to each switch's Rdnw): 3.368-3.447 V from 2 us
 *         after EN over the five corners, whatever VDD (from its bandgap, not from VDD;
 *         signoff sim ... pump --corner <each>, this part's design runs)
 * dnw_ok  high once VDNW has passed about 3.39 V; falls again at about 3.38 V, and
@@ -36,16 +36,16 @@
 * flying nodes' first edges: the p+ junctions forward-biased by 0.97-1.19 V at every
 * start (the review of the signed-off design, S4). Three changes hold them now: a native
 * NMOS follower pre-biases each well from vdd before the clock runs; the drivers' swing
-* rises softly over about 0.3 us from the first burst of the clock (the soft start);
+* rises softly over about 0.2 us from the first burst of the clock (the soft start);
 * and each well's rectifiers have bootstrapped gates, so that they conduct at any swing.
 * The greatest forward bias of a p+ node to these wells, of vdnw and vg to the linear
 * stage's n-well on n2, and of stage 2's p-well to its deep n-well, from EN to the end
-* of the run: 0.166-0.242 V over the five corners (row 0.3 V; pfwd_v; from READY on
-* 0.052-0.151 V, pfwd_run_v; signoff sim ... pump --corner <each>, this part's runs).
-* The wells to the substrate (the diodes' 5.0 V): wb1 3.12-3.79 V, wb2 4.41-4.88 V, n2
-* 4.33-4.72 V (wb1_sub_v, wb2_sub_v, n2_sub_v; the same runs); in pump_mc's 30 samples
-* at ff_cold wb2 4.894 V and n2 4.769 V at the most (signoff sim ... pump_mc --corner
-* ff_cold --samples 30).
+* of the run: 0.191-0.225 V over the five corners (row 0.3 V; pfwd_v; from READY on
+* 0.052-0.152 V, pfwd_run_v; signoff sim ... pump --corner <each>, this part's runs).
+* The wells to the substrate (the diodes' 5.0 V): wb1 3.12-3.79 V, wb2 4.41-4.89 V, n2
+* 4.34-4.75 V (wb1_sub_v, wb2_sub_v, n2_sub_v; the same runs); in pump_mc's 30 samples
+* at ff_cold wb2 4.892 V and n2 4.767 V at the most, the greatest node 4.900 V, VDNW
+* 3.386-3.461 V from 2 us (signoff sim ... pump_mc --corner ff_cold --samples 30).
 *
 * Layout needs (not in the MOS models): the 5 V NMOS of each stage sit in their own
 * p-well isolated by a deep n-well; stage 1's p-well and its deep n-well on vdd (no bias
@@ -69,9 +69,9 @@
 * soft start the clock first runs 0.2-0.3 us after EN (the comparators wake with nb),
 * and the drivers' swing rises over the next 0.1-0.3 us; from a discharged pump the
 * bandgap starts from its idle state at the operating point. EN to both deep n-wells at
-* 3.3 V: 1.64 us at ss_cold, 1.03 us at tt, 0.75-0.88 us at ff (the architecture's
-* budget, 1 us, is not met at tt, ss_cold and ss_hot, 1.62 us); EN to READY 1.84 us at
-* ss_cold, 1.22 us at tt, 0.87-1.78 us over the five corners (t_33_us, t_ok_us; signoff
+* 3.3 V: 1.51 us at ss_cold, 0.99 us at tt, 0.71-0.88 us at ff (the architecture's
+* budget, 1 us, is not met at ss_cold and ss_hot, 1.61 us); EN to READY 1.71 us at
+* ss_cold, 1.19 us at tt, 0.83-1.74 us over the five corners (t_33_us, t_ok_us; signoff
 * sim ... pump --corner <each>, this part's runs).
 *
 * The off mode (EN low; the review of the signed-off design, S6): the clock is gated at
@@ -79,17 +79,18 @@
 * at vss, pb at vdd), the soft start is reset, the divider on n2 is cut at its top (n2
 * keeps its charge) and the bandgap idles at a tenth of its current with its dividers
 * cut, so that vbg, vref and vrn stay near their values (the bandgap's section). VDD
-* draws 0.42-0.87 uA 1-4 us after EN falls over the five corners (0.57 uA at tt; row
+* draws 0.44-0.87 uA 1-4 us after EN falls over the five corners (0.57 uA at tt; row
 * 1 uA; idd_off_ua, signoff sim ... pump_off --corner <each>, this part's runs): the idle
 * bandgap and bias about 0.5 uA, the rest leakage, the small gates' PMOS being the
 * kit's high-threshold ones. No junction forward-biases in the off mode (at most
-* 0.020 V, off_fwd_v), and a restart after 4 us of it brings dnw_ok back in
-* 0.64-1.45 us (t_ok2_us) with VDNW at 3.371-3.434 V from 2 us on (vdnw_v; the same
-* runs). The restart's forward bias is 0.17-0.24 V at tt, ss_cold and ss_hot, but
-* 0.34 V at ff_cold and 0.63 V at ff_hot (pfwd_restart_v; row 0.3 V, pending; after
+* 0.022 V, off_fwd_v), and a restart after 4 us of it brings dnw_ok back in
+* 0.63-1.44 us (t_ok2_us) with VDNW at 3.370-3.431 V from 2 us on (vdnw_v; the same
+* runs). The restart's forward bias is 0.20-0.25 V at tt, ss_cold and ss_hot, but
+* 0.36 V at ff_cold and 0.63 V at ff_hot (pfwd_restart_v; row 0.3 V, pending; after
 * 300 ns and 1 us of off mode 0.13-0.25 V at tt and ss, 0.32 and 0.33 V at ff_cold,
 * 0.61 and 0.62 V at ff_hot, READY back 0.16-0.54 and 0.64-1.06 us after EN: design
-* runs of pump_off with the restart moved, the five corners): the
+* runs of pump_off with the restart moved, the five corners, with the soft start's
+* earlier 0.5 pF): the
 * wells stay up in the off mode, and at the restart the full-swing bootstrap drive turns
 * a rectifier on while the drivers' soft start has barely begun, so the well shares its
 * charge with a doubler node still near VDD while the other doubler node stands at the
@@ -541,7 +542,7 @@ xq1b q1n q1 vdd vss tektrs_pump_inv
 xq2a phi2 q2n vdd vss tektrs_pump_inv
 xq2b q2n q2 vdd vss tektrs_pump_inv
 
-* --- soft start: the drivers' amplitude rises over about 0.3 us (S4) ------------------
+* --- soft start: the drivers' amplitude rises over about 0.2 us (S4) ------------------
 * With the drive at full swing from the first edge, a flying node rises by VDD in one
 * edge while its stage's n-well, charged only by a 150 fF gate-doubler node, lags by
 * up to a volt: the p+ to n-well junctions forward-biased by 0.97-1.19 V at every start
@@ -552,8 +553,10 @@ xq2b q2n q2 vdd vss tektrs_pump_inv
 * started (stn): set by the first burst of the gated clock (rung high), cleared by en
 * low.
 * sg, the header's gate, is held at vdd until then and afterwards discharged through
-* Rss (res_high_po 0.35 x 634 um, about 580 kOhm) into Css (0.5 pF, MIM 15.8 x 15.8 um;
-* the gate itself adds about 30 fF): tau about 0.3 us. xsn opens Rss's path while the
+* Rss (res_high_po 0.35 x 634 um, about 580 kOhm) into Css (0.33 pF, MIM 12.9 x 12.9 um;
+* the gate itself adds about 30 fF): tau about 0.2 us. Round 1's 0.5 pF took 0.1 us
+* longer to READY at ss_cold; 0.2 pF took 0.12 us less again but left the start's
+* forward bias at 0.279 V there (design runs of pump_off). xsn opens Rss's path while the
 * pump is off, so no current flows. vdrv holds the drivers' charge between edges on
 * Cdrv, 4 pF (MIM 44.7 x 44.7 um; VDD across it).
 xsl1 rung stn stq vdd vss tektrs_pump_nor2
@@ -561,7 +564,7 @@ xsl2 stq enb stn vdd vss tektrs_pump_nor2
 xsp  sg stn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsr  sg sm vss sky130_fd_pr__res_high_po w=0.35 l=634
 xsn  sm stn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsc  sg vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xsc  sg vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 xss  vdrv sg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * xsd holds vdrv at vss from EN until the start, so that the first edges carry no
 * swing; not with EN low, where xss's leakage (40 um at Vgs 0, about 1.5 uA at ff_hot)

@@ -38,15 +38,16 @@ The off mode (EN low, once the controller's exit is over): the pump's clock is g
 its input, its comparators, its linear stage and its timers draw no current, its
 drivers' soft start is reset, the divider on its stage output is cut, and its bandgap
 idles at a tenth of its current with its reference dividers cut, so that the reference
-stays near its value. VDD draws 0.57 uA at tt, 0.42-0.87 uA over the five corners
+stays near its value. VDD draws 0.57 uA at tt, 0.44-0.87 uA over the five corners
 (pump_off, 1-4 us after EN falls; row 1 uA, met), with no junction forward-biased (at
-most 0.020 V). EN high again brings READY back 0.64-1.45 us after EN (1.00 us at tt;
-the pump alone, 4 us of off mode), the bias at 3.371-3.434 V from 2 us on. A restart
-while the pump's wells are still up forward-biases its junctions by 0.17-0.24 V at tt,
-ss_cold and ss_hot but 0.34 V at ff_cold and 0.63 V at ff_hot (pump_off, 4 us of off
+most 0.022 V). EN high again brings READY back 0.63-1.44 us after EN (1.00 us at tt;
+the pump alone, 4 us of off mode), the bias at 3.370-3.431 V from 2 us on. A restart
+while the pump's wells are still up forward-biases its junctions by 0.20-0.25 V at tt,
+ss_cold and ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, 4 us of off
 mode; row 0.3 V, pending; the design notes); after 300 ns and 1 us of off mode
 0.13-0.25 V at tt and ss, 0.32-0.33 V at ff_cold and 0.61-0.62 V at ff_hot, READY back
-0.16-0.54 us and 0.64-1.06 us after EN (design runs of pump_off with the restart moved). All figures from this part's runs of
+0.16-0.54 us and 0.64-1.06 us after EN (design runs of pump_off with the restart moved,
+with the soft start's earlier 0.5 pF). All figures from this part's runs of
 pump_off and the pump bench at the five corners, not yet a sign-off run.
 
 ## Interface rules
@@ -209,13 +210,13 @@ rule (rated 5.0 V plus 10%).
 | Pump: any node (5 V devices) | 5.5 V | 5.00 V | pump ff_hot |
 | Pump: 5 V device terminal pairs | 5.5 V | 3.66 V | pump ff_hot |
 | Pump: MIMs; res_high_po | 5.0 V; 5.0 V | 3.88 V; 3.85 V | pump ff_hot |
-| Pump: p+ to its PMOS n-wells and stage 2's p-well to its deep n-well, forward, from EN (the start from a discharged pump included) | 0.3 V | 0.242 V | pump ss_cold |
-| Pump: its wells to the substrate (wb1; wb2; n2) | 5.0 V | 3.79 V; 4.88 V; 4.72 V | pump ff_cold; ff_hot; ff_cold |
+| Pump: p+ to its PMOS n-wells and stage 2's p-well to its deep n-well, forward, from EN (the start from a discharged pump included) | 0.3 V | 0.225 V | pump ss_cold |
+| Pump: its wells to the substrate (wb1; wb2; n2) | 5.0 V | 3.79 V; 4.89 V; 4.75 V | pump ff_cold; ff_hot; ff_cold |
 
 The kit's preferred res_high_po current density (100 uA/um) is exceeded at ff_cold
 (121 uA/um in Rgd's narrow segments at 18 dBm); its limit of 500 uA/um holds. From EN
 to READY the pump's wells are pre-biased from VDD and its drivers' swing rises softly,
-so its junctions stay within 0.242 V of forward bias from EN on (the pump's rows from
+so its junctions stay within 0.225 V of forward bias from EN on (the pump's rows from
 EN and of its wells: this part's runs of the pump bench at the five corners, not yet a
 sign-off run).
 
@@ -223,18 +224,18 @@ sign-off run).
 
 | Figure | tt | worst | Run |
 |---|---|---|---|
-| EN to both deep n-wells at 3.3 V | 1.03 us | 1.64 us (ss_cold) | pump (this part's runs) |
-| EN to READY, TX high, discharged pump | 831 ns | 1151 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench now: 1.22 / 1.84 us; the mode bench not rerun with them) |
-| Deep n-well bias from 2 us after EN | 3.424-3.434 V | 3.369-3.447 V over the corners | pump (this part's runs) |
+| EN to both deep n-wells at 3.3 V | 0.99 us | 1.61 us (ss_hot) | pump (this part's runs) |
+| EN to READY, TX high, discharged pump | 831 ns | 1151 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench now: 1.19 us at tt, 1.74 us at ss_hot; the mode bench not rerun with them) |
+| Deep n-well bias from 2 us after EN | 3.424-3.434 V | 3.368-3.447 V over the corners | pump (this part's runs) |
 | dnw_ok rises / falls at VDNW | 3.386 / 3.377 V | fall 3.351 V (ss_cold), 3.331 V in 30 samples | pump_thr |
 | TX rising to READY | 130.7 ns | 131.1 ns (ss_hot) | mode |
 | TX rising to S21 settled within 0.1 dB | 104.1 ns | 110.6 ns (ss_hot) | mode |
 | TX falling to READY falling | 1.48 ns | 1.76 ns (ss_cold) | mode |
 | PA-off time (TX falling to M1 opening) | 120-160 ns | | controller bench |
 | dnw_ok falling to M1's gate under VDD/2 (EN low; clock stopped) | 0.85-0.86 ns | 1.10 ns (ss_cold) | mode |
-| Supply current, pump regulating and drivers (VDD) | 52.3 uA | 65.7 uA (ff_cold) | pump (this part's runs) |
+| Supply current, pump regulating and drivers (VDD) | 52.3 uA | 65.6 uA (ff_cold) | pump (this part's runs) |
 | Supply current, EN low: the off mode (VDD) | 0.57 uA | 0.87 uA (ff_hot) | pump_off (this part's runs) |
-| EN rising again after the off mode to dnw_ok | 1.00 us | 1.45 us (ss_hot) | pump_off (the pump alone) |
+| EN rising again after the off mode to dnw_ok | 1.00 us | 1.44 us (ss_hot) | pump_off (the pump alone) |
 
 The gates' time constants through the drivers and the bias resistors: M1 9.6 ns, M2
 15.1 ns at ss_hot (design run). The controller raises tx2 with TX and tx1 80-120 ns

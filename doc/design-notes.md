@@ -500,6 +500,11 @@ pump bench (signoff sim ... --corner <each>).
   1% 0.8-1.0 us after EN at tt and ss_cold, from the idle state at the operating point
   and after an off mode (design runs). R1 went from 353 to 356.6 um for the new
   amplifier's offset: vbg 1.2271 V at tt against 1.2273 V before (pump_thr's vbg_v).
+- **The soft start cost 0.1 us of READY at ss_cold** (Css 0.5 pF, tau about 0.3 us).
+  Css is now 0.33 pF: EN to READY 1.71 us at ss_cold (1.84 before), EN to 3.3 V
+  0.99 us at tt, 1.51 us at ss_cold, the start's forward bias 0.19-0.23 V (pump, five
+  corners). 0.2 pF read 1.54 us but 0.279 V at ss_cold, too near the 0.3 V row (design
+  runs of pump_off). Partly met: ss_hot still 1.61 us to 3.3 V (the architecture's 1 us).
 - **VDNW's spread in mismatch after the amplifier's change** (pump_mc, 30 samples):
   from 2 us 3.384-3.484 V at ss_cold (sigma 24 mV, 20 mV in round 1's run) and
   3.386-3.461 V at ff_cold (sigma 19 mV, 32 mV before); the window's 3.5 V row holds
@@ -520,7 +525,8 @@ pump bench (signoff sim ... --corner <each>).
   shifter in n2's domain, the speed-up capacitor on the switched top: the restart's READY
   0.64-1.45 us over the five corners.
 - **The restart still forward-biases at ff: 0.34 V at ff_cold, 0.63 V at ff_hot**
-  (pump_off's pfwd_restart_v, 4 us of off mode; 0.17-0.24 V at tt, ss_cold, ss_hot;
+  (pump_off's pfwd_restart_v, 4 us of off mode, 0.34 V at ff_cold with Css 0.5 pF and
+  0.36 V with 0.33 pF; 0.17-0.25 V at tt, ss_cold, ss_hot;
   after 300 ns and 1 us of off mode 0.61 and 0.62 V at ff_hot, 0.32 and 0.33 V at
   ff_cold, 0.13-0.25 V elsewhere: pump_off with the restart moved).
   Cause (ff_hot, the waveforms): the wells stay up in the off mode (wb1 3.75 V, wb2
