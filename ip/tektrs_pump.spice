@@ -45,7 +45,8 @@
 * The wells to the substrate (the diodes' 5.0 V): wb1 3.12-3.79 V, wb2 4.41-4.89 V, n2
 * 4.34-4.75 V (wb1_sub_v, wb2_sub_v, n2_sub_v; the same runs); in pump_mc's 30 samples
 * at ff_cold wb2 4.892 V and n2 4.767 V at the most, the greatest node 4.900 V, VDNW
-* 3.386-3.461 V from 2 us (signoff sim ... pump_mc --corner ff_cold --samples 30).
+* 3.386-3.461 V from 2 us; at ss_cold VDNW 3.384-3.482 V (signoff sim ... pump_mc
+* --corner <ff_cold, ss_cold> --samples 30).
 *
 * Layout needs (not in the MOS models): the 5 V NMOS of each stage sit in their own
 * p-well isolated by a deep n-well; stage 1's p-well and its deep n-well on vdd (no bias
@@ -87,10 +88,9 @@
 * 0.63-1.44 us (t_ok2_us) with VDNW at 3.370-3.431 V from 2 us on (vdnw_v; the same
 * runs). The restart's forward bias is 0.20-0.25 V at tt, ss_cold and ss_hot, but
 * 0.36 V at ff_cold and 0.63 V at ff_hot (pfwd_restart_v; row 0.3 V, pending; after
-* 300 ns and 1 us of off mode 0.13-0.25 V at tt and ss, 0.32 and 0.33 V at ff_cold,
-* 0.61 and 0.62 V at ff_hot, READY back 0.16-0.54 and 0.64-1.06 us after EN: design
-* runs of pump_off with the restart moved, the five corners, with the soft start's
-* earlier 0.5 pF): the
+* 300 ns and 1 us of off mode 0.33 and 0.35 V at ff_cold, 0.61 and 0.62 V at ff_hot,
+* READY back 0.16-0.44 and 0.63-0.92 us after EN there; 0.13-0.25 V at tt and ss with
+* the soft start's earlier 0.5 pF: design runs of pump_off with the restart moved): the
 * wells stay up in the off mode, and at the restart the full-swing bootstrap drive turns
 * a rectifier on while the drivers' soft start has barely begun, so the well shares its
 * charge with a doubler node still near VDD while the other doubler node stands at the

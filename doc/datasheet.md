@@ -45,9 +45,9 @@ the pump alone, 4 us of off mode), the bias at 3.370-3.431 V from 2 us on. A res
 while the pump's wells are still up forward-biases its junctions by 0.20-0.25 V at tt,
 ss_cold and ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, 4 us of off
 mode; row 0.3 V, pending; the design notes); after 300 ns and 1 us of off mode
-0.13-0.25 V at tt and ss, 0.32-0.33 V at ff_cold and 0.61-0.62 V at ff_hot, READY back
-0.16-0.54 us and 0.64-1.06 us after EN (design runs of pump_off with the restart moved,
-with the soft start's earlier 0.5 pF). All figures from this part's runs of
+0.33-0.35 V at ff_cold and 0.61-0.62 V at ff_hot, READY back 0.16-0.44 us and
+0.63-0.92 us after EN there, and 0.13-0.25 V at tt and ss (design runs of pump_off
+with the restart moved; tt and ss with the soft start's earlier 0.5 pF). All figures from this part's runs of
 pump_off and the pump bench at the five corners, not yet a sign-off run.
 
 ## Interface rules

@@ -506,9 +506,9 @@ pump bench (signoff sim ... --corner <each>).
   corners). 0.2 pF read 1.54 us but 0.279 V at ss_cold, too near the 0.3 V row (design
   runs of pump_off). Partly met: ss_hot still 1.61 us to 3.3 V (the architecture's 1 us).
 - **VDNW's spread in mismatch after the amplifier's change** (pump_mc, 30 samples):
-  from 2 us 3.384-3.484 V at ss_cold (sigma 24 mV, 20 mV in round 1's run) and
+  from 2 us 3.384-3.482 V at ss_cold (sigma 23 mV, 20 mV in round 1's run) and
   3.386-3.461 V at ff_cold (sigma 19 mV, 32 mV before); the window's 3.5 V row holds
-  with 16 mV to spare at ss_cold. Not a failure of a row; a larger pair (48/4) would
+  with 18 mV to spare at ss_cold (the final soft start). Not a failure of a row; a larger pair (48/4) would
   halve the amplifier's share at some cost in speed (not run).
 - **The small gates leaked 1.04 uA at ff_hot with EN low** (the idle deck, each gate's
   vdd on its own source: 56 nA per um of off pfet_01v8). Fix: their PMOS are the kit's
@@ -527,7 +527,7 @@ pump bench (signoff sim ... --corner <each>).
 - **The restart still forward-biases at ff: 0.34 V at ff_cold, 0.63 V at ff_hot**
   (pump_off's pfwd_restart_v, 4 us of off mode, 0.34 V at ff_cold with Css 0.5 pF and
   0.36 V with 0.33 pF; 0.17-0.25 V at tt, ss_cold, ss_hot;
-  after 300 ns and 1 us of off mode 0.61 and 0.62 V at ff_hot, 0.32 and 0.33 V at
+  after 300 ns and 1 us of off mode 0.61 and 0.62 V at ff_hot, 0.33 and 0.35 V at
   ff_cold, 0.13-0.25 V elsewhere: pump_off with the restart moved).
   Cause (ff_hot, the waveforms): the wells stay up in the off mode (wb1 3.75 V, wb2
   4.80 V); at the restart xsd takes vdrv from VDD to vss, the phase that rested high

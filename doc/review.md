@@ -48,7 +48,7 @@ signoff/tektrs.toml BENCH --corner <each>`), not yet a sign-off run.
 
 | # | Finding | Test or run | Result |
 |---|---|---|---|
-| S4 | The pump's PMOS junctions forward-biased 0.97-1.19 V at every start | The pump bench judges the forward bias of every p+ node to its n-well, and of stage 2's p-well to its deep n-well, from EN (the start from a discharged pump included; row pump_pmos_fwd, 0.3 V); pump_off the same on the pump alone through a start, the off mode and a restart (row pump_off_start_fwd); the planted fault pump_rect_partner_gate (the rectifiers' gates back on the partner nodes) reads 0.471 V there at tt | Native NMOS pre-biases of the wells from vdd, a soft start of the drivers' swing from the first burst of the clock, bootstrapped gates on the wells' rectifiers, stage 1's deep n-well on vdd (design notes, failures met in part off): pfwd_v 0.191-0.225 V over the five corners (met); from READY on 0.052-0.152 V. A restart after 4 us of off mode, the wells still up, reads 0.20-0.25 V at tt, ss_cold, ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, row pump_restart_fwd, pending: at a restart the full-swing bootstrap drive joins a well to a doubler node still near VDD). EN to READY 1.71 us at ss_cold, 1.74 us at ss_hot (1.19 us at tt); EN to both wells at 3.3 V 1.51 us at ss_cold, 1.61 us at ss_hot (0.99 us at tt), over the architecture's 1 us budget at ss |
+| S4 | The pump's PMOS junctions forward-biased 0.97-1.19 V at every start | The pump bench judges the forward bias of every p+ node to its n-well, and of stage 2's p-well to its deep n-well, from EN (the start from a discharged pump included; row pump_pmos_fwd, 0.3 V); pump_off the same on the pump alone through a start, the off mode and a restart (row pump_off_start_fwd); the planted fault pump_rect_partner_gate (the rectifiers' gates back on the partner nodes) reads 0.491 V there at tt | Native NMOS pre-biases of the wells from vdd, a soft start of the drivers' swing from the first burst of the clock, bootstrapped gates on the wells' rectifiers, stage 1's deep n-well on vdd (design notes, failures met in part off): pfwd_v 0.191-0.225 V over the five corners (met); from READY on 0.052-0.152 V. A restart after 4 us of off mode, the wells still up, reads 0.20-0.25 V at tt, ss_cold, ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, row pump_restart_fwd, pending: at a restart the full-swing bootstrap drive joins a well to a doubler node still near VDD). EN to READY 1.71 us at ss_cold, 1.74 us at ss_hot (1.19 us at tt); EN to both wells at 3.3 V 1.51 us at ss_cold, 1.61 us at ss_hot (0.99 us at tt), over the architecture's 1 us budget at ss |
 | S5 | The pump's wells to the substrate judged at the 5 V MOS range | Rows of each pump well to the substrate at the diodes' 5.0 V: wb1, wb2 (stage 2's PMOS n-well and isolating deep n-well), n2 (the linear stage's n-well), vdd (the rest), at every corner in the pump bench, and wb1, wb2, n2 in pump_mc's 30 samples at ff_cold and ss_cold | wb1 3.12-3.79 V, wb2 4.41-4.89 V (ff_hot), n2 4.34-4.75 V over the corners; in 30 samples at ff_cold wb2 4.892 V and n2 4.767 V at the most (all met, 0.11 V of margin on wb2; pump_mc after the idle bandgap and the shorter soft start) |
 | S6 | No off mode; EN low drew 13-22 uA | pump_off: the pump alone from a discharged start, EN low for 4 us, EN high again; rows: VDD current 1-4 us after EN falls (1 uA), forward bias in the off mode, dnw_ok and dnw_hold low, dnw_ok back after the restart, the bias after it; the running current at every corner (pump bench, 200 uA) | The clock gated at the input, the comparators, the linear stage, the timers and the soft start off with EN, n2's divider cut, the bandgap idling at a tenth of its current with its ratio and its reference held, the small gates' PMOS high-threshold: VDD with EN low 0.44-0.87 uA (0.57 uA at tt; row 1 uA, met); no junction forward-biased in the off mode (at most 0.022 V), restart 0.63-1.44 us (its forward bias, S4's line), bias 3.370-3.431 V after it. Running 43.1-65.6 uA (52.3 uA at tt; the architecture's 30 uA at tt not met) |
 
