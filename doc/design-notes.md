@@ -523,8 +523,8 @@ pump bench (signoff sim ... --corner <each>).
   clock first ran 0.75 us after EN and READY came 1.92-1.96 us after EN at ss_cold and
   ss_hot (pump_off's t_ok2_us). Fix: the cut is at the top, a 5 V PMOS driven by a level
   shifter in n2's domain, the speed-up capacitor on the switched top: the restart's READY
-  0.64-1.45 us over the five corners.
-- **The restart still forward-biases at ff: 0.34 V at ff_cold, 0.63 V at ff_hot**
+  0.63-1.44 us over the five corners (0.64-1.45 us with the earlier soft start).
+- **The restart still forward-biases at ff: 0.36 V at ff_cold, 0.63 V at ff_hot**
   (pump_off's pfwd_restart_v, 4 us of off mode, 0.34 V at ff_cold with Css 0.5 pF and
   0.36 V with 0.33 pF; 0.17-0.25 V at tt, ss_cold, ss_hot;
   after 300 ns and 1 us of off mode 0.61 and 0.62 V at ff_hot, 0.33 and 0.35 V at
@@ -552,6 +552,6 @@ pump bench (signoff sim ... --corner <each>).
 - **At a restart vbg sags by about 9% for 0.3 us.** At EN the core's current rises
   tenfold and the dividers reconnect: vbg fell to 1.12 V at ss_cold and was within 1%
   0.7-0.95 us after EN (design runs, a restart 1 us after EN fell). Not a failure of a
-  row (the restart's READY 0.64-1.45 us, its bias 3.371-3.434 V), recorded for the next
+  row (the restart's READY 0.63-1.44 us, its bias 3.370-3.431 V), recorded for the next
   step: a 80-240 fF capacitor from enb to og (to step og with the pass current) moved
   READY by 0.04-0.11 us and is not in the pump.
