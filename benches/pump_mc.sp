@@ -3,7 +3,7 @@ tektrs pump_mc: the pump bench shortened for the mismatch samples, the pump alon
 * deep n-wells at 0 V by .ic) cut to 5 us: the start (about 1.6 us at ss_cold with the
 * off mode and the soft start) and the regulation cycles after it, 11-18 stops of the
 * clock at ff_cold in the 5 us over 30 samples (stops_n; signoff sim ... pump_mc
-* --corner ff_cold --samples 30, this part's runs). Run in 30 fixed-seed samples at
+* --corner ff_cold --samples 30, design runs). Run in 30 fixed-seed samples at
 * ff_cold and ss_cold for the greatest pump node, the bias row and the pump's wells to
 * the substrate (the design review of the first cut, F2; the review of the signed-off
 * design, S5): the comparators' and the reference's offsets move the stop, the restart

@@ -16,6 +16,9 @@ tektrs pump_off: the off mode and a restart from it, the pump alone
 *                 to its deep n-well (wb2); negative where every junction stays
 *                 reverse-biased
 *   t_ok2_us      EN rising again to dnw_ok rising (the restart)
+*   vdnw_ok_v     the least of VDNW at dnw_ok's rise, at the start and at the restart:
+*                 dnw_ok rises only once the wells are biased (R3), the off mode's
+*                 comparator state cleared
 *   vdnw_v        least of dnw1 and dnw2 from 2 us after the restart to the end (the
 *                 bias row's floor)
 *   t_ok1_us      EN to dnw_ok rising at the first start, for the record
@@ -64,6 +67,12 @@ meas tran t_off when v(en)=$&vh fall=1 >> meas.log
 meas tran t_en2 when v(en)=$&vh rise=2 >> meas.log
 meas tran t_r1 when v(ready)=$&vh rise=1 >> meas.log
 meas tran t_r2 when v(ready)=$&vh rise=1 td=$&t_en2 >> meas.log
+meas tran vok1 find v(vdnw) at=$&t_r1 >> meas.log
+meas tran vok2 find v(vdnw) at=$&t_r2 >> meas.log
+let vokmin = vok1
+if vok2 < vokmin
+  let vokmin = vok2
+end
 let tok1 = (t_r1 - t_en1)*1e6
 let tok2 = (t_r2 - t_en2)*1e6
 let ti1 = t_off + 1u
@@ -117,6 +126,7 @@ let hdoffa = abs(hdoff)
 echo "hold_off_v = $&hdoffa"
 echo "off_fwd_v = $&gfo"
 echo "t_ok2_us = $&tok2"
+echo "vdnw_ok_v = $&vokmin"
 echo "vdnw_v = $&vlo"
 echo "t_ok1_us = $&tok1"
 echo "pfwd_v = $&gfa"

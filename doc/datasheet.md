@@ -47,7 +47,7 @@ ss_cold and ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, 4 us of
 mode; row 0.3 V, pending; the design notes); after 300 ns and 1 us of off mode
 0.33-0.35 V at ff_cold and 0.61-0.62 V at ff_hot, READY back 0.16-0.44 us and
 0.63-0.92 us after EN there, and 0.13-0.25 V at tt and ss (design runs of pump_off
-with the restart moved; tt and ss with the soft start's earlier 0.5 pF). All figures from this part's runs of
+with the restart moved; tt and ss with the soft start's earlier 0.5 pF). All figures from design runs of
 pump_off and the pump bench at the five corners, not yet a sign-off run.
 
 ## Interface rules
@@ -222,14 +222,14 @@ The kit's preferred res_high_po current density (100 uA/um) is exceeded at ff_co
 (121 uA/um in Rgd's narrow segments at 18 dBm); its limit of 500 uA/um holds. From EN
 to READY the pump's wells are pre-biased from VDD and its drivers' swing rises softly,
 so its junctions stay within 0.225 V of forward bias from EN on (the pump's rows from
-EN and of its wells: this part's runs of the pump bench at the five corners, not yet a
+EN and of its wells: design runs of the pump bench at the five corners, not yet a
 sign-off run).
 
 ## Start-up, mode changes and supply current
 
 | Figure | tt | worst | Run |
 |---|---|---|---|
-| EN to both deep n-wells at 3.3 V | 0.99 us | 1.61 us (ss_hot) | pump (this part's runs) |
+| EN to both deep n-wells at 3.3 V | 0.99 us | 1.61 us (ss_hot) | pump (design runs) |
 | EN to READY, TX high, discharged pump | 911 ns | 1311 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench now: 1.19 us at tt, 1.74 us at ss_hot) |
 | Deep n-well bias from 2 us after EN | 3.437-3.453 V | 3.420-3.454 V over tt, ss_cold, ss_hot, ff_hot; 3.397-3.474 V in 30 samples at ss_cold and ff_cold | pump, pump_mc |
 | dnw_ok rises / falls at VDNW | 3.390 / 3.354 V | fall 3.332 V (ss_cold), 3.316 V in 30 samples there | pump_thr, pump_rdy |
@@ -243,8 +243,8 @@ sign-off run).
 | The same, a TX fall swept across the catching edge | least 121.4 ns | least 120.8 ns (ff_cold; 120.9 ns ff_hot) | design run (phase sweep) |
 | Clock stopped in Tx: its last edge to dnw_ok's fall; to M1's gate under VDD/2 | 66.8; 250 ns | 96.3; 369 ns (ss_cold) | mode |
 | Deep n-wells' least bias from READY's fall to M1 off (EN low; clock stopped) | 3.371 V | 3.371 V (ss_cold) | mode |
-| Supply current, pump regulating and drivers (VDD) | 52.3 uA | 65.6 uA (ff_cold) | pump (this part's runs) |
-| Supply current, EN low: the off mode (VDD) | 0.57 uA | 0.87 uA (ff_hot) | pump_off (this part's runs) |
+| Supply current, pump regulating and drivers (VDD) | 52.3 uA | 65.6 uA (ff_cold) | pump (design runs) |
+| Supply current, EN low: the off mode (VDD) | 0.57 uA | 0.87 uA (ff_hot) | pump_off (design runs) |
 | EN rising again after the off mode to dnw_ok | 1.00 us | 1.44 us (ss_hot) | pump_off (the pump alone) |
 
 The mode rows are design runs of the mode bench at the five corners (`signoff sim

@@ -324,6 +324,253 @@ M1's Vgd, 1.90 V at ff_hot; the gate-on level (0.9 x VDD) sets most of it.
     3.40 V with 3 pF at the worst phase, 3.408 V at ff_hot); EN to dnw_ok 1.125 us at
     ss_cold against 0.97 us before (3 pF took 1.28 us).
 
+Met in the work on the review of the signed-off design, READY in every mismatch
+sample, S3:
+
+31. **pump_thr voided at every corner once the clock-loss detector came in**: the
+    bench holds the clock low, dnw_ok now falls on the clock's loss, so dnw_ok never
+    rose and its measures failed (signoff sim ... pump_thr --corner tt). Cause: the
+    bench read dnw_ok, which the clock-loss detector gates. Fix: the ramps read the
+    comparator's latched output ok, which dnw_ok follows, and the clock runs from
+    248.84 to 251.1 us, so that dnw_ok rises before EN falls and the EN-low row is
+    judged with the clock running (22 s a run at tt).
+32. **VDNW's margin over dnw_ok's rise spread 27-52 mV over tt, ss_cold and ff_hot,
+    and the comparator's NMOS second stage was blamed** (a trip at an NMOS threshold,
+    which moves with VDD): a comparator with a PMOS second stage matched to its loads
+    left the spread as it was. Cause: either comparator's rise tracks vref within
+    0.13% at the three corners (3.830-3.835 and 3.835-3.837 x vref); the spread is the
+    linear stage's, whose VDNW settled at 3.867-3.890 x vref then (the amplifier at
+    8/8; pump_rdy design runs). Its offset is the mirror diode's share of the output
+    over the amplifier's gm; a 1 : 10 mirror and a 16/4 pair cut it about threefold
+    but not its spread over the corners. Fix: none at the cause yet; the set
+    point and the taps are placed around it (VDNW less the rise 41-53 mV nominal, the
+    fall 3.332 V at the least, ss_cold).
+33. **VDNW stood at 3.564 V at 2 us after EN at ss_cold (dnw_window, 3.5 V, missed)**
+    with the linear stage's amplifier at 8/8 (an uncommitted edit found in the
+    worktree, to cut its offset by area) and dnw_ok's comparator pair at 8/8; 3.418 V
+    with both at 4/4 (signoff sim ... pump --corner ss_cold, design runs). Cause:
+    their gate capacitance on treg and on the falling tap counts with the divider's
+    1.24 pF under treg and pulled its fast ratio under the string's ratio, so the loop
+    under-reads VDNW's fast rise at the start and the overshoot settles late. Fix: the
+    amplifier back at 4/4 (the area bought little: its spread is the systematic
+    offset's), the comparator's pair 8/4: 3.452 V at ss_cold, 3.453 V at tt.
+34. **A larger top speed-up capacitor, to give the fast ratio back, pulled VDNW's
+    least down to 3.34 V and 3.12 V at ss_cold** (0.68 and 0.88 pF across the top
+    segment for 0.5 pF; pump_rdy design runs). Cause: the bursts on n2 then reach treg
+    more strongly, and the linear stage, which can only source, rectifies them. Fix:
+    not taken; the gate capacitance came off the divider instead.
+35. **The first pump_rdy took 85 s a sample** (the transient's largest step 2 ns over
+    109 us; 30 samples at three corners, about 64 minutes on two processes). Fix: 20
+    ns, which the pump's clock edges still bound in the first part: the same figures
+    within 0.1 mV at tt in 53 s.
+
+Met in the work on the review of the signed-off design, the review of the signed-off
+design, S1:
+
+36. **The mode bench's first change came 37 ns after READY at ss_cold** (the bench's
+    first run under the PA that obeys the datasheet; it stopped on its own check, 100
+    ns). Cause: with n2's reservoir at 2.0 pF the start from a discharged pump is
+    slower: READY rose at 1.361 us, and TX fell at 1.398 us. Fix: the changes start at
+    2.2 us, 100 ns after the latest READY that the row mode_en_ready allows (2 us); EN
+    to READY reads 1311 ns at ss_cold.
+37. **The clock stop's 18 dBm burst read M1 over its range at ff_cold** (mode bench;
+    the burst timed by the bench's prediction of the regulator's restart, with no
+    breakpoint). First, with the burst at the prediction itself: M1's terminal pairs
+    1.766 V at tt and 1.942 V at ff_hot in that window against 1.751 and 1.920 V in
+    every other, 1.583 V in every window at ss_cold: the overshoot of failure 28, a 1
+    ns onset stepped over. With the step sensor on from the prediction and the burst
+    10 ns later, tt and ff_hot read as the other windows, but ff_cold read 1.988 V
+    (row 1.95 V; 1.897 V in the other windows) and S/D-to-body 0.264 V, both 0.2 ns
+    after the clock's last edge, which the burst's onset met 3.6 ns before it: the
+    prediction (the idle phase as long as the one before, less 20 ns) came only 14 ns
+    before the stop. A prediction from n2's level (within 40 mV of the last restart)
+    came 10 ns before it at ff_cold. Cause: the bench's PA started too close to the
+    stop; nothing in the circuit couples the clock to M1 (ideal supplies). Fix: the
+    burst starts 10 ns after the stop is armed, at the start of the idle phase that
+    the stop ends, and the bench stops with a message if the PA starts less than 20 ns
+    before the clock's last edge (it starts 354 ns before it at ff_cold, 434 ns at
+    ff_hot); the window then reads 1.897 V at ff_cold, as the others.
+38. **A TX fall 2 ns before a clock edge is not the least hold at every corner** (mode
+    bench, TX exit): the hold read 121.3-121.4 ns at tt, ff_hot and ff_cold but 161.3
+    ns at ss_cold and ss_hot, where READY's fall came too late for the live
+    synchroniser's second flop at that edge. Not a failure of the circuit: a design
+    run swept the phase (the controller's gate netlist, drv and rf, the pump's outputs
+    ideal; TX falling 0.7 to 3 ns before an edge, twelve falls a run): every fall that
+    catches an edge leaves READY's fall before it, so the hold is 120 ns plus the
+    clock-to-g1 delay. The least hold read 121.4 ns at tt (coarse steps), 120.86 ns at
+    ff_hot and 120.85 ns at ff_cold (READY's fall 0.19-0.25 ns before the edge; a fall
+    0.1 ns later missed the edge and held 160.7 ns). The margin over the PA-off time
+    is the clock-to-g1 delay, under a nanosecond: a slower edge on tx1 or a faster
+    READY path would not take it below 120 ns, but a READY path slower than the
+    synchroniser's clear would. The mode bench's EN exit caught its edge at every
+    corner (121.7-121.8 ns).
+
+Met in the work on the review of the signed-off design, the pump's junctions from the
+first edge, its wells, the off mode (S4, S5, S6). Design runs of the pump alone (a
+copy of pump_mc's start, the forward biases judged from EN), unless named otherwise.
+
+39. **The wells pre-charged to VDD were not enough: 0.79-0.91 V at the first edges**
+    (.ic of wb1, wb2, n1, n2 and the flying nodes at VDD, tt). Cause: the first edge
+    lifts a flying node by a full VDD in about 1.5 ns, while its n-well is charged
+    only by a 150 fF gate-doubler node through a rectifier that conducts once its
+    |Vgs| passes the 5 V PMOS threshold: the p+ junction carries the charge first.
+    Fix: the soft start and the bootstrapped rectifiers below.
+40. **A soft start alone (the drivers' swing raised over 1 us) still read 0.52-0.74
+    V** (tt). Cause: each rectifier's gate was the partner doubler node, so |Vgs|
+    equalled the drive's swing, under the threshold for the first half of the ramp,
+    and the junction did the rectifying (about 0.6 V at the tenths of a uA that the
+    well needs). Fix: each rectifier's gate is a bootstrapped node, coupled by 50 fF
+    from a full-swing copy of the phase and clamped to the well by a cross-coupled
+    pair: about 0.85 VDD of |Vgs| whatever the drive's swing.
+41. **The drivers' supply floated near VDD until the start (0.73-0.77 V)**. Cause: the
+    header off left vdrv to leak up to VDD, so the first edges carried the full swing.
+    Fix: xsd holds vdrv at vss until the start.
+42. **A ramp that began before the clock ran read 0.63 V**. Cause: with the clock
+    gated the rest state holds p2 high; its nodes rose with the ramp while no edge had
+    yet set the bootstrapped gates, so no rectifier conducted. Fix: the ramp starts on
+    the first burst of the gated clock (the latch started).
+43. **Rectifiers from the flying nodes as well read 0.33 V in regulation**. Cause: wb1
+    followed the flying node's droop as it delivered to n1, and the next edge lifted
+    the other node over it. Fix: the rectifiers take only the doubler nodes, which
+    carry no load.
+44. **A PMOS pre-bias from vdd with its gate on n1 either lagged or fought** (0.53 V
+    at EN at 0.42/1, 0.44 V during the start at 2/0.5). Cause: it must charge wb1
+    within the 20 ns from a discharged state to EN, and while wb1 runs ahead of n1 in
+    the start it conducts from wb1 back to vdd. And with one bootstrapped gate low at
+    rest, the rectifier tied wb1 to its doubler node, a diode under VDD. Fix: a native
+    NMOS follower from vdd (n+ nodes only; off once wb1 is above vdd), natives that
+    hold both rectifier gates near VDD until the start, and stage 1's isolating deep
+    n-well on vdd with its p-well, so that wb1 carries only p+ nodes that a discharged
+    pump holds a diode under VDD. With it the forward bias from EN is at most
+    0.19-0.23 V over the five corners (pfwd_v; signoff sim ... pump --corner <each>).
+45. **The pump bench's burst loop asked for a restart after the last stop** (ff_hot:
+    'the measure tb found nothing', every row of the bench void). Cause: the stops
+    were counted as mean x length of a 0/1 vector, 11.0000001 for 11, so the loop's "k
+    < count" held for the last stop. Fix: the counts are rounded (floor of count +
+    0.5), and counted from EN on.
+46. **A restart 4 us after EN fell read 0.26-0.84 V** (pump_off's pfwd_restart_v over
+    the five corners; the start from a discharged pump in the same run 0.19-0.23 V).
+    Cause: the off mode resets the soft start but leaves the wells up (wb1 still about
+    3 V); at the restart's first edge the bootstrapped rectifier, which conducts both
+    ways, joins the well to its doubler node still at VDD (no swing yet), the well
+    falls by 0.7 V and n1 and the other doubler node stand over it. Restarting at full
+    swing instead would forward-bias the flying nodes over a well that has decayed.
+    Not fixed (row pump_restart_fwd pending): the off mode should take the wells and
+    the stage outputs down to the discharged state in a safe order, or the rectifiers
+    should stay off until their doubler node passes the well.
+47. **The bandgap from off took 5-10 us to settle** (the bias and the bandgap switched
+    off with EN, started from EN at tt; vbg overshot to 1.7 V and rang). Cause: the
+    reference was designed to stay on: its amplifier's 20/20 mirror at 0.6 uA a side
+    (a pole near 0.4 us), the 1 pF Miller loop, the 6.6 pF input pair on the core's
+    533 kOhm, the dividers' 0.19 us. A kick of the core's nodes and a faster amplifier
+    (tail 4.8 uA, loads 20/5, Miller 4 pF) were tried: the loop rang or went negative.
+    Fix (first cut): the bandgap, its amplifier and the bias branch stay on with EN
+    low; the comparators, the linear stage, the timers and the clock are off. The off
+    mode then draws about 7-8 uA, over the 1 uA row (pending): a reference that starts
+    in a few hundred ns is the next step. (Failure 52 replaced this: the bandgap
+    idles at a tenth of its current.)
+
+Then the off mode's current and the restart. Design runs of the bias
+and the bandgap from EN (a copy of the pump with the bandgap changed, EN low before,
+the clock running), of an idle deck (EN low for 10 us after a run) and of pump_off and
+the pump bench (signoff sim ... --corner <each>).
+
+48. **Switched off with EN, the bandgap as drawn restarted in 3-4 us and overshot to
+    1.7 V** (the bias's resistor and the pass PMOS's gate switched by EN, tt: vbg at
+    1.48-1.71 V from 0.7 to 3.9 us after EN). Cause: the start-up pulls og to ground
+    until vbg passes an NMOS threshold and leaves it there, and the loop (a 1.2 uA
+    tail into 1 pF of Miller and the pass PMOS's 1.2 pF of gate) slews og back at
+    about 1 V/us while the PNP nodes (qa, bb) still lag vbg. Fix: the bandgap no
+    longer stops (below).
+49. **A smaller, faster loop rang from zero** (pair 24/4, loads 8/8, tail 2.4 uA,
+    Miller 0.24 pF, pass PMOS 10/2, vbg's, vref's and vrn's capacitors 0.1, 0.24, 0.2
+    pF; tt: 1.74 V at 0.7 us, 1.06 V at 1.3 us, settled by 2.5 us). Cause: the core's
+    nodes are slow in themselves (bb about 88 kOhm into the pair's gates, the PNPs,
+    the poly's own capacitance), and a start that charges vbg fast outruns them.
+50. **Pre-charging og to a replica's level, with a boost timer and vbg, qa and bb
+    shorted while it ran, still overshot by 5-20% at ss_cold** (sink 3 x nominal for
+    0.2-0.45 us). Cause: the low-threshold switch from vbg to qa stops clamping once
+    vbg is a threshold over qa (VGS 0.8 V at ss_cold), the timer's length moves with
+    the corner, and the original start-up fired again at release (its threshold near
+    0.8 V at ss_cold). With the follower start-up instead the core stuck at ss_cold
+    near vbg 0.58 V, qa equal to bb (a second zero-current state).
+51. **READY rose with VDNW at 2.3-2.6 V while the reference was starting** (the same
+    runs, a restart 1 us after EN fell, tt and ss_cold). Cause: dnw_ok compares a tap
+    of VDNW with vref, and VDNW, still up from the last run, stood over a vref still
+    rising. A bandgap that stops needs READY held until it has settled; the idle
+    bandgap avoids it (vref held on its capacitor: READY came with VDNW at 3.44-3.46 V
+    in every restart run).
+52. **Fix: the bandgap idles at a tenth of its current with EN low.** Series resistors
+    (R1 x 10, R2 x 11.1) shorted by low-threshold NMOS while en is high; R2/R1 rises
+    by ln 10 / ln 24 as Vbe falls by Vt ln 10, both PTAT, so vbg holds (1.238 V idling
+    against 1.229 V running, ff_hot, 10 us); the dividers on vbg are cut at both ends
+    (vref and vrn keep their charge); the bias branch's 1 MOhm gets 9 MOhm more. With
+    the faster amplifier (pair 24/4, loads 8/8, tail 2.4 uA, Miller 1 pF, pass 10/2)
+    vbg is within 1% 0.8-1.0 us after EN at tt and ss_cold, from the idle state at the
+    operating point and after an off mode (design runs). R1 went from 353 to 356.6 um
+    for the new amplifier's offset: vbg 1.2271 V at tt against 1.2273 V before
+    (pump_thr's vbg_v).
+53. **The soft start cost 0.1 us of READY at ss_cold** (Css 0.5 pF, tau about 0.3 us).
+    Css is now 0.33 pF: EN to READY 1.71 us at ss_cold (1.84 before), EN to 3.3 V 0.99
+    us at tt, 1.51 us at ss_cold, the start's forward bias 0.19-0.23 V (pump, five
+    corners). 0.2 pF read 1.54 us but 0.279 V at ss_cold, too near the 0.3 V row
+    (design runs of pump_off). Partly met: ss_hot still 1.61 us to 3.3 V (the
+    architecture's 1 us).
+54. **VDNW's spread in mismatch after the amplifier's change** (pump_mc, 30 samples):
+    from 2 us 3.384-3.482 V at ss_cold (sigma 23 mV, 20 mV in round 1's run) and
+    3.386-3.461 V at ff_cold (sigma 19 mV, 32 mV before); the window's 3.5 V row holds
+    with 18 mV to spare at ss_cold (the final soft start). Not a failure of a row; a
+    larger pair (48/4) would halve the amplifier's share at some cost in speed (not
+    run).
+55. **The small gates leaked 1.04 uA at ff_hot with EN low** (the idle deck, each
+    gate's vdd on its own source: 56 nA per um of off pfet_01v8). Fix: their PMOS are
+    the kit's pfet_01v8_hvt. The off mode at ff_hot then read 0.77-0.94 uA in the idle
+    deck.
+56. **The soft start's header leaked into xsd with EN low** (xss 40 um at VGS 0 into
+    xsd, which held vdrv at vss: 1.6 uA of the 3.6 uA at ff_hot). Fix: xsd conducts
+    only with en high (a series NMOS on en); vdrv floats to VDD in the off mode and
+    xsd takes it down at EN before the clock's first burst.
+57. **n2's decay drew its divider's current from vdd** (its reservoir sits on vdd:
+    about 0.7 uA of the window at tt). Fix: the divider on n2 is cut with EN low. Cut
+    at its bottom, the taps floated up to n2 and took 0.75 us to come down at a
+    restart, so the clock first ran 0.75 us after EN and READY came 1.92-1.96 us after
+    EN at ss_cold and ss_hot (pump_off's t_ok2_us). Fix: the cut is at the top, a 5 V
+    PMOS driven by a level shifter in n2's domain, the speed-up capacitor on the
+    switched top: the restart's READY 0.63-1.44 us over the five corners (0.64-1.45 us
+    with the earlier soft start).
+58. **The restart still forward-biases at ff: 0.36 V at ff_cold, 0.63 V at ff_hot**
+    (pump_off's pfwd_restart_v, 4 us of off mode, 0.34 V at ff_cold with Css 0.5 pF
+    and 0.36 V with 0.33 pF; 0.17-0.25 V at tt, ss_cold, ss_hot; after 300 ns and 1 us
+    of off mode 0.61 and 0.62 V at ff_hot, 0.33 and 0.35 V at ff_cold, 0.13-0.25 V
+    elsewhere: pump_off with the restart moved). Cause (ff_hot, the waveforms): the
+    wells stay up in the off mode (wb1 3.75 V, wb2 4.80 V); at the restart xsd takes
+    vdrv from VDD to vss, the phase that rested high falls by VDD and the rectifier
+    whose gate the full-swing bootstrap drive kicks low joins wb2 to h2b (2.5 V) while
+    h2a, its rectifier off, stays at 3.6 V: h2a 0.63 V over wb2. With vdrv held at vss
+    in the off mode (round 1) it read 0.84 V. Not fixed (row pump_restart_fwd
+    pending): the rectifiers should conduct only from the doubler node to the well at
+    a restart (hold both gates at the well until the drive's swing passes the well's
+    droop, or skip the soft start while the wells are still up), or the off mode
+    should take the stage outputs, the doubler nodes and then the wells down to VDD in
+    that order (PMOS to vdd from each, gated through level shifters in each well's
+    domain: the discharge returns into vdd, not from it).
+59. **Taking the stages' p+ nodes to VDD in the off mode made every start worse**
+    (PMOS from each doubler node, flying node, n1 and n2 to vdd, gated through level
+    shifters in wb1's and wb2's domains; pump_off at ff_hot: off mode 0.80 V, start
+    0.49 V, restart 0.76 V). Causes: the PMOS conduct both ways, so with EN low they
+    also lift a discharged node to VDD over a well that its native pre-bias holds
+    0.2-0.3 V lower; n2 taken under VDNW forward-biases the linear stage's mirror
+    (vdnw's p+ in n2's n-well, 0.80 V); and at the restart xsd's step of vdrv from VDD
+    to vss pulls the nodes on p2 under n1, whose p-well junctions drag n1 and, through
+    xcw2, wb2 down with them (h2b 0.76 V over wb2 at the worst, 170 ns after EN). Not
+    in the pump.
+60. **At a restart vbg sags by about 9% for 0.3 us.** At EN the core's current rises
+    tenfold and the dividers reconnect: vbg fell to 1.12 V at ss_cold and was within
+    1% 0.7-0.95 us after EN (design runs, a restart 1 us after EN fell). Not a failure
+    of a row (the restart's READY 0.63-1.44 us, its bias 3.370-3.431 V), recorded for
+    the next step: a 80-240 fF capacitor from enb to og (to step og with the pass
+    current) moved READY by 0.04-0.11 us and is not in the pump.
+
 ## The drawn core
 
 layout/tektrs_core.tcl draws the core in Magic from the kit's generators (nfet_01v8
@@ -396,255 +643,22 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
 - The well diodes have no series resistance (rs = 0; the kit's few picoohms were
   none either). A transient that drives 18 dBm into P1 with the deep n-wells still at
   0 V stopped at 0.22 ns with 'timestep too small' on M1's p-well (design run at
-  ss_cold, the first cut). The product never does it: READY waits for dnw_ok, and
-  the mode bench's PA obeys READY; a PA that broke the rule is not simulated.
+  ss_cold, the first cut). The product never does it: READY waits for dnw_ok, the
+  wells stay biased through every exit (mode_vdnw_hold), and the mode bench's PA
+  drives only from READY's rise to the PA-off time after its fall; a PA that broke
+  the rule is not simulated.
 - VDNW's set point moves by 0.35% against vref over tt, ss_cold and ff_hot and by a
   sigma of 0.26% in the samples: the linear stage's systematic offset (the mirror
   diode's share of the output over the amplifier's gm, about 20 mV at treg). READY's
   margin is met in every sample (pump_rdy), but the window between the 3.3 V floor and
   the 3.5 V top is spent on it; a linear stage with more loop gain would give some back.
-- EN to READY in the pump bench grew from 1.16 to 1.41 us at ss_cold (0.95 us at tt)
-  with the S3 window, while EN to both wells at 3.3 V stayed 0.98 us: not yet
-  studied (dnw_ok's comparator leaving its rest, or VDNW nearing its set point more
-  slowly); the mode bench's row (2 us) was not rerun in part thr.
+- The restart from the off mode with the wells still up forward-biases the pump's
+  junctions by up to 0.63 V at ff_hot (failure 58; row pump_restart_fwd, in the
+  pending list): the start from a discharged pump reads 0.19-0.23 V.
+- With the off mode and the soft start, EN to both deep n-wells at 3.3 V reads 1.51 us
+  at ss_cold and 1.61 us at ss_hot, over the architecture's 1 us budget (the bias row
+  at 2 us and the mode bench's EN-to-READY row, 2 us, are met); the pump and drivers
+  draw 52 uA at tt, over the architecture's 30 uA for after sign-off (the issue on the
+  power headroom takes the running current).
 - The controller's flow GDS is not run through KLayout's DRC deck (the flow's own
   router DRC is clean); it has 16 hold buffers from the fast corner.
-- The supply current with EN low (13-22 uA) is over the architecture's 10 uA budget
-  for the comparator and divider (failure 20).
-
-## Failures met in part thr (READY in every mismatch sample, S3)
-
-- **pump_thr voided at every corner once the clock-loss detector came in**: the bench
-  holds the clock low, dnw_ok now falls on the clock's loss, so dnw_ok never rose and
-  its measures failed (signoff sim ... pump_thr --corner tt). Cause: the bench read
-  dnw_ok, which the clock-loss detector gates. Fix: the ramps read the comparator's
-  latched output ok, which dnw_ok follows, and the clock runs from 248.84 to 251.1 us,
-  so that dnw_ok rises before EN falls and the EN-low row is judged with the clock
-  running (22 s a run at tt).
-- **VDNW's margin over dnw_ok's rise spread 27-52 mV over tt, ss_cold and ff_hot, and
-  the comparator's NMOS second stage was blamed** (a trip at an NMOS threshold, which
-  moves with VDD): a comparator with a PMOS second stage matched to its loads left the
-  spread as it was. Cause: either comparator's rise tracks vref within 0.13% at the
-  three corners (3.830-3.835 and 3.835-3.837 x vref); the spread is the linear stage's,
-  whose VDNW settled at 3.867-3.890 x vref then (the amplifier at 8/8; pump_rdy design runs). Its offset is the
-  mirror diode's share of the output over the amplifier's gm; a 1 : 10 mirror and a
-  16/4 pair cut it about threefold but not its spread over the corners. Fix: none at
-  the cause in this part; the set point and the taps are placed around it (VDNW less
-  the rise 41-53 mV nominal, the fall 3.332 V at the least, ss_cold).
-- **VDNW stood at 3.564 V at 2 us after EN at ss_cold (dnw_window, 3.5 V, missed)**
-  with the linear stage's amplifier at 8/8 (an uncommitted edit found in the worktree,
-  to cut its offset by area) and dnw_ok's comparator pair at 8/8; 3.418 V with both at
-  4/4 (signoff sim ... pump --corner ss_cold, design runs). Cause: their gate
-  capacitance on treg and on the falling tap counts with the divider's 1.24 pF under
-  treg and pulled its fast ratio under the string's ratio, so the loop under-reads
-  VDNW's fast rise at the start and the overshoot settles late. Fix: the amplifier back
-  at 4/4 (the area bought little: its spread is the systematic offset's), the
-  comparator's pair 8/4: 3.452 V at ss_cold, 3.453 V at tt.
-- **A larger top speed-up capacitor, to give the fast ratio back, pulled VDNW's least
-  down to 3.34 V and 3.12 V at ss_cold** (0.68 and 0.88 pF across the top segment for
-  0.5 pF; pump_rdy design runs). Cause: the bursts on n2 then reach treg more strongly,
-  and the linear stage, which can only source, rectifies them. Fix: not taken; the
-  gate capacitance came off the divider instead.
-- **The first pump_rdy took 85 s a sample** (the transient's largest step 2 ns over
-  109 us; 30 samples at three corners, about 64 minutes on two processes). Fix: 20 ns,
-  which the pump's clock edges still bound in the first part: the same figures within
-  0.1 mV at tt in 53 s.
-
-## Failures met in part mode (the review of the signed-off design, S1)
-
-- **The mode bench's first change came 37 ns after READY at ss_cold** (the bench's
-  first run under the PA that obeys the datasheet; it stopped on its own check, 100 ns).
-  Cause: with n2's reservoir at 2.0 pF the start from a discharged pump is slower:
-  READY rose at 1.361 us, and TX fell at 1.398 us. Fix: the changes start at 2.2 us,
-  100 ns after the latest READY that the row mode_en_ready allows (2 us); EN to READY
-  reads 1311 ns at ss_cold.
-- **The clock stop's 18 dBm burst read M1 over its range at ff_cold** (mode bench; the
-  burst timed by the bench's prediction of the regulator's restart, with no
-  breakpoint). First, with the burst at the prediction itself: M1's terminal pairs
-  1.766 V at tt and 1.942 V at ff_hot in that window against 1.751 and 1.920 V in
-  every other, 1.583 V in every window at ss_cold: the overshoot of failure 28, a 1 ns
-  onset stepped over. With the step sensor on from the prediction and the burst 10 ns
-  later, tt and ff_hot read as the other windows, but ff_cold read 1.988 V (row
-  1.95 V; 1.897 V in the other windows) and S/D-to-body 0.264 V, both 0.2 ns after the
-  clock's last edge, which the burst's onset met 3.6 ns before it: the prediction
-  (the idle phase as long as the one before, less 20 ns) came only 14 ns before the
-  stop. A prediction from n2's level (within 40 mV of the last restart) came 10 ns
-  before it at ff_cold. Cause: the bench's PA started too close to the stop; nothing
-  in the circuit couples the clock to M1 (ideal supplies). Fix: the burst starts
-  10 ns after the stop is armed, at the start of the idle phase that the stop ends,
-  and the bench stops with a message if the PA starts less than 20 ns before the
-  clock's last edge (it starts 354 ns before it at ff_cold, 434 ns at ff_hot); the
-  window then reads 1.897 V at ff_cold, as the others.
-- **A TX fall 2 ns before a clock edge is not the least hold at every corner** (mode
-  bench, TX exit): the hold read 121.3-121.4 ns at tt, ff_hot and ff_cold but 161.3 ns
-  at ss_cold and ss_hot, where READY's fall came too late for the live synchroniser's
-  second flop at that edge. Not a failure of the circuit: a design run swept the
-  phase (the controller's gate netlist, drv and rf, the pump's outputs ideal; TX
-  falling 0.7 to 3 ns before an edge, twelve falls a run): every fall that catches an
-  edge leaves READY's fall before it, so the hold is 120 ns plus the clock-to-g1
-  delay. The least hold read 121.4 ns at tt (coarse steps), 120.86 ns at ff_hot and
-  120.85 ns at ff_cold (READY's fall 0.19-0.25 ns before the edge; a fall 0.1 ns
-  later missed the edge and held 160.7 ns). The margin over the PA-off time is the
-  clock-to-g1 delay, under a nanosecond: a slower edge on tx1 or a faster READY path
-  would not take it below 120 ns, but a READY path slower than the synchroniser's
-  clear would. The mode bench's EN exit caught its edge at every corner (121.7-121.8
-  ns).
-
-## Failures met in part off (the pump's junctions from the first edge, its wells, the off mode)
-
-Design runs of the pump alone (a copy of pump_mc's start, the forward biases judged
-from EN), unless named otherwise.
-
-- **The wells pre-charged to VDD were not enough: 0.79-0.91 V at the first edges**
-  (.ic of wb1, wb2, n1, n2 and the flying nodes at VDD, tt). Cause: the first edge
-  lifts a flying node by a full VDD in about 1.5 ns, while its n-well is charged only
-  by a 150 fF gate-doubler node through a rectifier that conducts once its |Vgs|
-  passes the 5 V PMOS threshold: the p+ junction carries the charge first. Fix: the
-  soft start and the bootstrapped rectifiers below.
-- **A soft start alone (the drivers' swing raised over 1 us) still read 0.52-0.74 V**
-  (tt). Cause: each rectifier's gate was the partner doubler node, so |Vgs| equalled
-  the drive's swing, under the threshold for the first half of the ramp, and the
-  junction did the rectifying (about 0.6 V at the tenths of a uA that the well
-  needs). Fix: each rectifier's gate is a bootstrapped node, coupled by 50 fF from a
-  full-swing copy of the phase and clamped to the well by a cross-coupled pair: about
-  0.85 VDD of |Vgs| whatever the drive's swing.
-- **The drivers' supply floated near VDD until the start (0.73-0.77 V)**. Cause: the
-  header off left vdrv to leak up to VDD, so the first edges carried the full swing.
-  Fix: xsd holds vdrv at vss until the start.
-- **A ramp that began before the clock ran read 0.63 V**. Cause: with the clock gated
-  the rest state holds p2 high; its nodes rose with the ramp while no edge had yet set
-  the bootstrapped gates, so no rectifier conducted. Fix: the ramp starts on the first
-  burst of the gated clock (the latch started).
-- **Rectifiers from the flying nodes as well read 0.33 V in regulation**. Cause: wb1
-  followed the flying node's droop as it delivered to n1, and the next edge lifted the
-  other node over it. Fix: the rectifiers take only the doubler nodes, which carry no
-  load.
-- **A PMOS pre-bias from vdd with its gate on n1 either lagged or fought** (0.53 V at
-  EN at 0.42/1, 0.44 V during the start at 2/0.5). Cause: it must charge wb1 within
-  the 20 ns from a discharged state to EN, and while wb1 runs ahead of n1 in the start
-  it conducts from wb1 back to vdd. And with one bootstrapped gate low at rest, the
-  rectifier tied wb1 to its doubler node, a diode under VDD. Fix: a native NMOS
-  follower from vdd (n+ nodes only; off once wb1 is above vdd), natives that hold both
-  rectifier gates near VDD until the start, and stage 1's isolating deep n-well on vdd
-  with its p-well, so that wb1 carries only p+ nodes that a discharged pump holds a
-  diode under VDD. With it the forward bias from EN is at most 0.19-0.23 V over the
-  five corners (pfwd_v; signoff sim ... pump --corner <each>).
-- **The pump bench's burst loop asked for a restart after the last stop** (ff_hot: 'the
-  measure tb found nothing', every row of the bench void). Cause: the stops were
-  counted as mean x length of a 0/1 vector, 11.0000001 for 11, so the loop's
-  "k < count" held for the last stop. Fix: the counts are rounded (floor of count +
-  0.5), and counted from EN on.
-- **A restart 4 us after EN fell read 0.26-0.84 V** (pump_off's pfwd_restart_v over the
-  five corners; the start from a discharged pump in the same run 0.19-0.23 V). Cause:
-  the off mode resets the soft start but leaves the wells up (wb1 still about 3 V);
-  at the restart's first edge the bootstrapped rectifier, which conducts both ways,
-  joins the well to its doubler node still at VDD (no swing yet), the well falls by
-  0.7 V and n1 and the other doubler node stand over it. Restarting at full swing
-  instead would forward-bias the flying nodes over a well that has decayed. Not fixed
-  (row pump_restart_fwd pending): the off mode should take the wells and the stage
-  outputs down to the discharged state in a safe order, or the rectifiers should stay
-  off until their doubler node passes the well.
-- **The bandgap from off took 5-10 us to settle** (the bias and the bandgap switched off
-  with EN, started from EN at tt; vbg overshot to 1.7 V and rang). Cause: the
-  reference was designed to stay on: its amplifier's 20/20 mirror at 0.6 uA a side
-  (a pole near 0.4 us), the 1 pF Miller loop, the 6.6 pF input pair on the core's
-  533 kOhm, the dividers' 0.19 us. A kick of the core's nodes and a faster amplifier
-  (tail 4.8 uA, loads 20/5, Miller 4 pF) were tried: the loop rang or went negative.
-  Fix (first cut): the bandgap, its amplifier and the bias branch stay on with EN
-  low; the comparators, the linear stage, the timers and the clock are off. The off
-  mode then draws about 7-8 uA, over the 1 uA row (pending): a reference that starts
-  in a few hundred ns is the next step. (Round 2 below replaced this: the bandgap
-  idles at a tenth of its current.)
-
-Round 2 of part off (the off mode's current and the restart). Design runs of the bias
-and the bandgap from EN (a copy of the pump with the bandgap changed, EN low before, the
-clock running), of an idle deck (EN low for 10 us after a run) and of pump_off and the
-pump bench (signoff sim ... --corner <each>).
-
-- **Switched off with EN, the bandgap as drawn restarted in 3-4 us and overshot to
-  1.7 V** (the bias's resistor and the pass PMOS's gate switched by EN, tt: vbg at
-  1.48-1.71 V from 0.7 to 3.9 us after EN). Cause: the start-up pulls og to ground until
-  vbg passes an NMOS threshold and leaves it there, and the loop (a 1.2 uA tail into
-  1 pF of Miller and the pass PMOS's 1.2 pF of gate) slews og back at about 1 V/us
-  while the PNP nodes (qa, bb) still lag vbg. Fix: the bandgap no longer stops (below).
-- **A smaller, faster loop rang from zero** (pair 24/4, loads 8/8, tail 2.4 uA, Miller
-  0.24 pF, pass PMOS 10/2, vbg's, vref's and vrn's capacitors 0.1, 0.24, 0.2 pF; tt:
-  1.74 V at 0.7 us, 1.06 V at 1.3 us, settled by 2.5 us). Cause: the core's nodes are
-  slow in themselves (bb about 88 kOhm into the pair's gates, the PNPs, the poly's own
-  capacitance), and a start that charges vbg fast outruns them.
-- **Pre-charging og to a replica's level, with a boost timer and vbg, qa and bb shorted
-  while it ran, still overshot by 5-20% at ss_cold** (sink 3 x nominal for 0.2-0.45 us).
-  Cause: the low-threshold switch from vbg to qa stops clamping once vbg is a threshold
-  over qa (VGS 0.8 V at ss_cold), the timer's length moves with the corner, and the
-  original start-up fired again at release (its threshold near 0.8 V at ss_cold). With
-  the follower start-up instead the core stuck at ss_cold near vbg 0.58 V, qa equal to
-  bb (a second zero-current state).
-- **READY rose with VDNW at 2.3-2.6 V while the reference was starting** (the same runs,
-  a restart 1 us after EN fell, tt and ss_cold). Cause: dnw_ok compares a tap of VDNW
-  with vref, and VDNW, still up from the last run, stood over a vref still rising. A
-  bandgap that stops needs READY held until it has settled; the idle bandgap avoids it
-  (vref held on its capacitor: READY came with VDNW at 3.44-3.46 V in every restart run).
-- **Fix: the bandgap idles at a tenth of its current with EN low.** Series resistors
-  (R1 x 10, R2 x 11.1) shorted by low-threshold NMOS while en is high; R2/R1 rises by
-  ln 10 / ln 24 as Vbe falls by Vt ln 10, both PTAT, so vbg holds (1.238 V idling against
-  1.229 V running, ff_hot, 10 us); the dividers on vbg are cut at both ends (vref and vrn
-  keep their charge); the bias branch's 1 MOhm gets 9 MOhm more. With the faster
-  amplifier (pair 24/4, loads 8/8, tail 2.4 uA, Miller 1 pF, pass 10/2) vbg is within
-  1% 0.8-1.0 us after EN at tt and ss_cold, from the idle state at the operating point
-  and after an off mode (design runs). R1 went from 353 to 356.6 um for the new
-  amplifier's offset: vbg 1.2271 V at tt against 1.2273 V before (pump_thr's vbg_v).
-- **The soft start cost 0.1 us of READY at ss_cold** (Css 0.5 pF, tau about 0.3 us).
-  Css is now 0.33 pF: EN to READY 1.71 us at ss_cold (1.84 before), EN to 3.3 V
-  0.99 us at tt, 1.51 us at ss_cold, the start's forward bias 0.19-0.23 V (pump, five
-  corners). 0.2 pF read 1.54 us but 0.279 V at ss_cold, too near the 0.3 V row (design
-  runs of pump_off). Partly met: ss_hot still 1.61 us to 3.3 V (the architecture's 1 us).
-- **VDNW's spread in mismatch after the amplifier's change** (pump_mc, 30 samples):
-  from 2 us 3.384-3.482 V at ss_cold (sigma 23 mV, 20 mV in round 1's run) and
-  3.386-3.461 V at ff_cold (sigma 19 mV, 32 mV before); the window's 3.5 V row holds
-  with 18 mV to spare at ss_cold (the final soft start). Not a failure of a row; a larger pair (48/4) would
-  halve the amplifier's share at some cost in speed (not run).
-- **The small gates leaked 1.04 uA at ff_hot with EN low** (the idle deck, each gate's
-  vdd on its own source: 56 nA per um of off pfet_01v8). Fix: their PMOS are the kit's
-  pfet_01v8_hvt. The off mode at ff_hot then read 0.77-0.94 uA in the idle deck.
-- **The soft start's header leaked into xsd with EN low** (xss 40 um at VGS 0 into xsd,
-  which held vdrv at vss: 1.6 uA of the 3.6 uA at ff_hot). Fix: xsd conducts only with en
-  high (a series NMOS on en); vdrv floats to VDD in the off mode and xsd takes it down at
-  EN before the clock's first burst.
-- **n2's decay drew its divider's current from vdd** (its reservoir sits on vdd: about
-  0.7 uA of the window at tt). Fix: the divider on n2 is cut with EN low. Cut at its
-  bottom, the taps floated up to n2 and took 0.75 us to come down at a restart, so the
-  clock first ran 0.75 us after EN and READY came 1.92-1.96 us after EN at ss_cold and
-  ss_hot (pump_off's t_ok2_us). Fix: the cut is at the top, a 5 V PMOS driven by a level
-  shifter in n2's domain, the speed-up capacitor on the switched top: the restart's READY
-  0.63-1.44 us over the five corners (0.64-1.45 us with the earlier soft start).
-- **The restart still forward-biases at ff: 0.36 V at ff_cold, 0.63 V at ff_hot**
-  (pump_off's pfwd_restart_v, 4 us of off mode, 0.34 V at ff_cold with Css 0.5 pF and
-  0.36 V with 0.33 pF; 0.17-0.25 V at tt, ss_cold, ss_hot;
-  after 300 ns and 1 us of off mode 0.61 and 0.62 V at ff_hot, 0.33 and 0.35 V at
-  ff_cold, 0.13-0.25 V elsewhere: pump_off with the restart moved).
-  Cause (ff_hot, the waveforms): the wells stay up in the off mode (wb1 3.75 V, wb2
-  4.80 V); at the restart xsd takes vdrv from VDD to vss, the phase that rested high
-  falls by VDD and the rectifier whose gate the full-swing bootstrap drive kicks low
-  joins wb2 to h2b (2.5 V) while h2a, its rectifier off, stays at 3.6 V: h2a 0.63 V over
-  wb2. With vdrv held at vss in the off mode (round 1) it read 0.84 V. Not fixed (row
-  pump_restart_fwd pending): the rectifiers should conduct only from the doubler node
-  to the well at a restart (hold both gates at the well until the drive's swing passes
-  the well's droop, or skip the soft start while the wells are still up), or the off
-  mode should take the stage outputs, the doubler nodes and then the wells down to VDD
-  in that order (PMOS to vdd from each, gated through level shifters in each well's
-  domain: the discharge returns into vdd, not from it).
-- **Taking the stages' p+ nodes to VDD in the off mode made every start worse** (PMOS
-  from each doubler node, flying node, n1 and n2 to vdd, gated through level shifters
-  in wb1's and wb2's domains; pump_off at ff_hot: off mode 0.80 V, start 0.49 V, restart
-  0.76 V). Causes: the PMOS conduct both ways, so with EN low they also lift a
-  discharged node to VDD over a well that its native pre-bias holds 0.2-0.3 V lower;
-  n2 taken under VDNW forward-biases the linear stage's mirror (vdnw's p+ in n2's
-  n-well, 0.80 V); and at the restart xsd's step of vdrv from VDD to vss pulls the
-  nodes on p2 under n1, whose p-well junctions drag n1 and, through xcw2, wb2 down with
-  them (h2b 0.76 V over wb2 at the worst, 170 ns after EN). Not in the pump.
-- **At a restart vbg sags by about 9% for 0.3 us.** At EN the core's current rises
-  tenfold and the dividers reconnect: vbg fell to 1.12 V at ss_cold and was within 1%
-  0.7-0.95 us after EN (design runs, a restart 1 us after EN fell). Not a failure of a
-  row (the restart's READY 0.63-1.44 us, its bias 3.370-3.431 V), recorded for the next
-  step: a 80-240 fF capacitor from enb to og (to step og with the pass current) moved
-  READY by 0.04-0.11 us and is not in the pump.
