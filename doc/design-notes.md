@@ -662,3 +662,45 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   power headroom takes the running current).
 - The controller's flow GDS is not run through KLayout's DRC deck (the flow's own
   router DRC is clean); it has 16 hold buffers from the fast corner.
+
+## Failures met in part start (EN to READY at the slow corners)
+
+61. **EN to READY 1.99 us at ss_hot: VDNW's final approach followed vref** (the pump
+    bench on main; 1.90 us in a design deck of the pump alone at ss_hot). Cause (the
+    deck's waveforms): at EN the reference's load rises about twentyfold (the core at
+    ten times its idle current, the two dividers on vbg connected again), while the
+    pass PMOS's gate stood at its idle level: vbg fell from 1.24 to 1.03 V in 0.2 us
+    and came back with the Miller loop's slow tail (tau about 0.6 us), vref with it
+    (0.77 V at 0.4 us, 0.87 V at 2 us); the linear stage holds VDNW to vref, and
+    dnw_ok's threshold moves with vref. Fix: the pass PMOS split by its load - a
+    0.42/3 device alone with EN low, and a 9.5/2 device joined by a switch (gate enb)
+    with EN high, so og stands near its running level in the idle state: vbg dips to
+    1.16 V only (deck, ss_hot). Tried: 0.5/2 (og 0.62 against 0.51 V running; vbg to
+    1.11 V, READY 1.70 us); 0.42/4 (og a little low; vbg overshot by 15 mV, VDNW to
+    3.50 V); 0.42/8 (VDNW to 3.60 V) (decks at ss_hot). At ff_hot vbg still
+    overshoots to 1.26 V 0.5 us after EN (to 1.235 V before), the stop threshold with
+    it: wb2 reaches 4.949 V in the pump bench at ff_hot against 4.889 V before (row
+    5.0 V; 0.42/2.5 gave 4.937 V in the deck).
+62. **The clock first ran 0.2 us after EN: it waited for the stop comparator.**
+    Cause: asleep, the stop comparator's first stage output floated high, so "above"
+    stood high and held the run latch reset until nb had woken its tail and its
+    second stage's pb (0.22 us at ss_hot; deck). Fix: with EN low the stop
+    comparator's o1 is held low and its output high, the restart comparator's output
+    low, so the run latch stays set through the off mode and the clock may run from
+    EN. The soft start's latch, set by run before, would then have begun with vdrv
+    still floated up from the off mode: it is now set once rung is high and vdrv is
+    low, and the clock's first edge waits for it.
+63. **READY came 0.25-0.3 us after VDNW passed the rise at ss_cold** (deck of the
+    pump alone: VDNW over the rise at 1.35 us, READY at 1.65 us; the pump bench 1.73 us
+    with fixes 61-62). Cause: dnw_ok's comparator, tail 2.4 uA, rests with o1 near
+    vdd under the threshold and slews it over about 1.2 V into its second stage's trip
+    with a few mV of overdrive. Fix: its tail 4.8 uA (tw 8, the sink a quarter of it
+    as before): 1.42 us in the deck (tw 12: 1.33 us); the pump bench 1.46 us at
+    ss_cold. The tail carries no current in the off mode.
+64. **The start's forward bias at ss_cold rose from 0.225 to 0.248 V** (pump bench,
+    pfwd_v; row 0.3 V). Cause, as far as read: the clock now runs about 20 ns after
+    EN; in the bench's start vdrv stands at 0.33 V at ss_cold (the operating point
+    with EN low), under the inverter's threshold, so the soft start begins from
+    0.33 V rather than from vss after 0.2 us. Not fixed (met with 52 mV): a fixed
+    delay from EN to the soft start's set, or a detector of vdrv near vss, would
+    give it back.
