@@ -44,7 +44,9 @@ most 0.022 V). EN high again brings READY back 0.63-1.44 us after EN (1.00 us at
 the pump alone, 4 us of off mode), the bias at 3.370-3.431 V from 2 us on. A restart
 while the pump's wells are still up forward-biases its junctions by 0.20-0.25 V at tt,
 ss_cold and ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, 4 us of off
-mode; row 0.3 V, pending; the design notes); after 300 ns and 1 us of off mode
+mode; row 0.3 V, pending; the design notes; with the start from EN, where the clock
+runs about 20 ns after EN, 0.17-0.27 V at ss_hot, tt, ff_cold, ff_hot but 0.32 V at
+ss_cold, pump_off design runs); after 300 ns and 1 us of off mode
 0.33-0.35 V at ff_cold and 0.61-0.62 V at ff_hot, READY back 0.16-0.44 us and
 0.63-0.92 us after EN there, and 0.13-0.25 V at tt and ss (design runs of pump_off
 with the restart moved; tt and ss with the soft start's earlier 0.5 pF). All figures from design runs of
@@ -229,8 +231,8 @@ sign-off run).
 
 | Figure | tt | worst | Run |
 |---|---|---|---|
-| EN to both deep n-wells at 3.3 V | 0.99 us | 1.61 us (ss_hot) | pump (design runs) |
-| EN to READY, TX high, discharged pump | 911 ns | 1311 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench now: 1.19 us at tt, 1.74 us at ss_hot) |
+| EN to both deep n-wells at 3.3 V | 0.83 us | 1.28 us (ss_cold) | pump (design runs, the start from EN; 0.62-1.00 us at ff_cold, ff_hot, ss_hot) |
+| EN to READY, TX high, discharged pump | 911 ns | 1311 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench with the start from EN: 1.13 us at tt, 1.46 us at ss_cold, 1.30 us at ss_hot, 0.81-1.03 us at ff; 1.37-1.99 us before it) |
 | Deep n-well bias from 2 us after EN | 3.437-3.453 V | 3.420-3.454 V over tt, ss_cold, ss_hot, ff_hot; 3.397-3.474 V in 30 samples at ss_cold and ff_cold | pump, pump_mc |
 | dnw_ok rises / falls at VDNW | 3.390 / 3.354 V | fall 3.332 V (ss_cold), 3.316 V in 30 samples there | pump_thr, pump_rdy |
 | dnw_ok's hysteresis (rise less fall, 5.6 mV/us ramp) | 35.9 mV (about 23 mV by its taps) | 33.8 mV in 30 samples (ss_cold) | pump_rdy |

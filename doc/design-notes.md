@@ -654,9 +654,12 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   the 3.5 V top is spent on it; a linear stage with more loop gain would give some back.
 - The restart from the off mode with the wells still up forward-biases the pump's
   junctions by up to 0.63 V at ff_hot (failure 58; row pump_restart_fwd, in the
-  pending list): the start from a discharged pump reads 0.19-0.23 V.
-- With the off mode and the soft start, EN to both deep n-wells at 3.3 V reads 1.51 us
-  at ss_cold and 1.61 us at ss_hot, over the architecture's 1 us budget (the bias row
+  pending list): the start from a discharged pump reads 0.19-0.23 V. With the start
+  from EN it reads 0.17-0.27 V at ss_hot, tt, ff_cold and ff_hot but 0.32 V at
+  ss_cold (failure 65).
+- With the start from EN (failures 61-63), EN to both deep n-wells at 3.3 V reads
+  1.28 us at ss_cold and 1.00 us at ss_hot, over the architecture's 1 us budget at
+  ss_cold (the bias row
   at 2 us and the mode bench's EN-to-READY row, 2 us, are met); the pump and drivers
   draw 52 uA at tt, over the architecture's 30 uA for after sign-off (the issue on the
   power headroom takes the running current).
@@ -697,10 +700,21 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
     with a few mV of overdrive. Fix: its tail 4.8 uA (tw 8, the sink a quarter of it
     as before): 1.42 us in the deck (tw 12: 1.33 us); the pump bench 1.46 us at
     ss_cold. The tail carries no current in the off mode.
-64. **The start's forward bias at ss_cold rose from 0.225 to 0.248 V** (pump bench,
-    pfwd_v; row 0.3 V). Cause, as far as read: the clock now runs about 20 ns after
-    EN; in the bench's start vdrv stands at 0.33 V at ss_cold (the operating point
-    with EN low), under the inverter's threshold, so the soft start begins from
-    0.33 V rather than from vss after 0.2 us. Not fixed (met with 52 mV): a fixed
-    delay from EN to the soft start's set, or a detector of vdrv near vss, would
-    give it back.
+64. **The start's forward bias at ss_cold rose from 0.234 to 0.248 V** (pump bench,
+    pfwd_v, before and after fixes 61-63; row 0.3 V). Not the soft start's earlier
+    begin: an RC delay from EN to the soft start's set (xsd holding vdrv at vss
+    meanwhile) read 0.248 V with about 40 ns and 0.242 V with about 0.2 us, and the
+    0.2 us delay took READY to 1.71 us and VDNW to 3.512 V at 2 us (the window's
+    3.5 V missed) (pump bench at ss_cold, design runs, not kept). Cause not found in
+    the time; met with 52 mV.
+65. **With the start from EN the restart read 0.318 V at ss_cold** (pump_off,
+    pfwd_restart_v, 4 us of off mode; 0.20-0.25 V there before; 0.216 V at tt,
+    0.170 V at ss_hot, 0.259 V at ff_cold, 0.266 V at ff_hot, where it read 0.36 and
+    0.63 V before). Tried: an RC delay from EN to the soft start's set read 0.296 V
+    with about 40 ns and 0.267 V with about 100 ns, and 0.296 V again with xsd 8 um
+    (vdrv fully at vss when the soft start begins), so the level vdrv starts from is
+    not the cause; the time from EN to the first edges is (pump_off at ss_cold,
+    design runs, not kept: 100 ns cost about 0.13 us of READY at ss_cold, and the
+    0.2 us delay of failure 64 took VDNW over the window's 3.5 V at 2 us). Not fixed
+    (row pump_restart_fwd pending); the node that still settles in that time was not
+    found.
