@@ -231,8 +231,8 @@ sign-off run).
 
 | Figure | tt | worst | Run |
 |---|---|---|---|
-| EN to both deep n-wells at 3.3 V | 0.83 us | 1.28 us (ss_cold) | pump (design runs, the start from EN; 0.62-1.00 us at ff_cold, ff_hot, ss_hot) |
-| EN to READY, TX high, discharged pump | 911 ns | 1311 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench with the start from EN: 1.13 us at tt, 1.46 us at ss_cold, 1.30 us at ss_hot, 0.81-1.03 us at ff; 1.37-1.99 us before it) |
+| EN to both deep n-wells at 3.3 V | 0.83 us | 1.28 us (ss_cold) | pump (design runs, the start from EN; 1.01 us at ss_hot, 0.74 us at ff_hot) |
+| EN to READY, TX high, discharged pump | 911 ns | 1311 ns (ss_cold) | mode, before the off mode and the soft start (the pump bench with the start from EN: 1.22 us at tt, 1.73 us at ss_cold, 1.55 us at ss_hot, 1.11 us at ff_hot; 1.25-1.99 us before it) |
 | Deep n-well bias from 2 us after EN | 3.437-3.453 V | 3.420-3.454 V over tt, ss_cold, ss_hot, ff_hot; 3.397-3.474 V in 30 samples at ss_cold and ff_cold | pump, pump_mc |
 | dnw_ok rises / falls at VDNW | 3.390 / 3.354 V | fall 3.332 V (ss_cold), 3.316 V in 30 samples there | pump_thr, pump_rdy |
 | dnw_ok's hysteresis (rise less fall, 5.6 mV/us ramp) | 35.9 mV (about 23 mV by its taps) | 33.8 mV in 30 samples (ss_cold) | pump_rdy |

@@ -657,9 +657,10 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   pending list): the start from a discharged pump reads 0.19-0.23 V. With the start
   from EN it reads 0.17-0.27 V at ss_hot, tt, ff_cold and ff_hot but 0.32 V at
   ss_cold (failure 65).
-- With the start from EN (failures 61-63), EN to both deep n-wells at 3.3 V reads
-  1.28 us at ss_cold and 1.00 us at ss_hot, over the architecture's 1 us budget at
-  ss_cold (the bias row
+- With the start from EN (failures 61-62), EN to both deep n-wells at 3.3 V reads
+  1.28 us at ss_cold and 1.01 us at ss_hot, over the architecture's 1 us budget at ss,
+  and EN to READY 1.73 us at ss_cold (1.55 us at ss_hot), over the 1.6 us that the
+  mode bench's row needs there (failure 63) (the bias row
   at 2 us and the mode bench's EN-to-READY row, 2 us, are met); the pump and drivers
   draw 52 uA at tt, over the architecture's 30 uA for after sign-off (the issue on the
   power headroom takes the running current).
@@ -683,7 +684,8 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
     3.50 V); 0.42/8 (VDNW to 3.60 V) (decks at ss_hot). At ff_hot vbg still
     overshoots to 1.26 V 0.5 us after EN (to 1.235 V before), the stop threshold with
     it: wb2 reaches 4.949 V in the pump bench at ff_hot against 4.889 V before (row
-    5.0 V; 0.42/2.5 gave 4.937 V in the deck).
+    5.0 V; 4.955 V with dnw_ok's comparator as kept; 0.42/2.5 gave 4.937 V in the
+    deck).
 62. **The clock first ran 0.2 us after EN: it waited for the stop comparator.**
     Cause: asleep, the stop comparator's first stage output floated high, so "above"
     stood high and held the run latch reset until nb had woken its tail and its
@@ -697,11 +699,16 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
     pump alone: VDNW over the rise at 1.35 us, READY at 1.65 us; the pump bench 1.73 us
     with fixes 61-62). Cause: dnw_ok's comparator, tail 2.4 uA, rests with o1 near
     vdd under the threshold and slews it over about 1.2 V into its second stage's trip
-    with a few mV of overdrive. Fix: its tail 4.8 uA (tw 8, the sink a quarter of it
-    as before): 1.42 us in the deck (tw 12: 1.33 us); the pump bench 1.46 us at
-    ss_cold. The tail carries no current in the off mode.
+    with a few mV of overdrive. Tried: its tail at 4.8 uA (tw 8, the sink a quarter of
+    it as before): READY 1.42 us in the deck, 1.46 us in the pump bench at ss_cold,
+    but pump_rdy at ss_cold read the rise at 3.269 V and the fall at 3.235 V, under
+    the 3.3 V floor (tw 6: 3.349 and 3.316 V; tw 4: 3.383 and 3.348 V; 3.385 and
+    3.354 V at tt with tw 8): the larger tail has too little headroom under taps at
+    about 0.87 V at ss_cold. Not kept; not fixed: EN to READY 1.73 us at ss_cold (the
+    contract 1.6 us). Next: a comparator whose o1 is clamped near its trip while VDNW
+    is under the rise, or a tail of 4.8 uA with a low-threshold pair.
 64. **The start's forward bias at ss_cold rose from 0.234 to 0.248 V** (pump bench,
-    pfwd_v, before and after fixes 61-63; row 0.3 V). Not the soft start's earlier
+    pfwd_v, before and after fixes 61-62; row 0.3 V). Not the soft start's earlier
     begin: an RC delay from EN to the soft start's set (xsd holding vdrv at vss
     meanwhile) read 0.248 V with about 40 ns and 0.242 V with about 0.2 us, and the
     0.2 us delay took READY to 1.71 us and VDNW to 3.512 V at 2 us (the window's
