@@ -45,7 +45,7 @@ the pump alone, 4 us of off mode), the bias at 3.370-3.431 V from 2 us on. A res
 while the pump's wells are still up forward-biases its junctions by 0.20-0.25 V at tt,
 ss_cold and ss_hot but 0.36 V at ff_cold and 0.63 V at ff_hot (pump_off, 4 us of off
 mode; row 0.3 V, pending; the design notes; with the start from EN, where the clock
-runs about 20 ns after EN, 0.17-0.27 V at ss_hot, tt, ff_cold, ff_hot but 0.32 V at
+runs about 20 ns after EN, 0.17-0.24 V at ss_hot, tt, ff_cold, ff_hot but 0.32 V at
 ss_cold, pump_off design runs); after 300 ns and 1 us of off mode
 0.33-0.35 V at ff_cold and 0.61-0.62 V at ff_hot, READY back 0.16-0.44 us and
 0.63-0.92 us after EN there, and 0.13-0.25 V at tt and ss (design runs of pump_off

@@ -655,7 +655,7 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
 - The restart from the off mode with the wells still up forward-biases the pump's
   junctions by up to 0.63 V at ff_hot (failure 58; row pump_restart_fwd, in the
   pending list): the start from a discharged pump reads 0.19-0.23 V. With the start
-  from EN it reads 0.17-0.27 V at ss_hot, tt, ff_cold and ff_hot but 0.32 V at
+  from EN it reads 0.17-0.24 V at ss_hot, tt, ff_cold and ff_hot but 0.32 V at
   ss_cold (failure 65).
 - With the start from EN (failures 61-62), EN to both deep n-wells at 3.3 V reads
   1.28 us at ss_cold and 1.01 us at ss_hot, over the architecture's 1 us budget at ss,
@@ -714,10 +714,10 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
     0.2 us delay took READY to 1.71 us and VDNW to 3.512 V at 2 us (the window's
     3.5 V missed) (pump bench at ss_cold, design runs, not kept). Cause not found in
     the time; met with 52 mV.
-65. **With the start from EN the restart read 0.318 V at ss_cold** (pump_off,
-    pfwd_restart_v, 4 us of off mode; 0.20-0.25 V there before; 0.216 V at tt,
-    0.170 V at ss_hot, 0.259 V at ff_cold, 0.266 V at ff_hot, where it read 0.36 and
-    0.63 V before). Tried: an RC delay from EN to the soft start's set read 0.296 V
+65. **With the start from EN the restart read 0.316 V at ss_cold** (pump_off,
+    pfwd_restart_v, 4 us of off mode; 0.20-0.25 V there before; 0.211 V at tt,
+    0.166 V at ss_hot, 0.240 V at ff_cold and at ff_hot, where it read 0.36 and
+    0.63 V before). Tried (with dnw_ok's comparator at tw 8, failure 63): an RC delay from EN to the soft start's set read 0.296 V
     with about 40 ns and 0.267 V with about 100 ns, and 0.296 V again with xsd 8 um
     (vdrv fully at vss when the soft start begins), so the level vdrv starts from is
     not the cause; the time from EN to the first edges is (pump_off at ss_cold,
