@@ -705,8 +705,11 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
     the 3.3 V floor (tw 6: 3.349 and 3.316 V; tw 4: 3.383 and 3.348 V; 3.385 and
     3.354 V at tt with tw 8): the larger tail has too little headroom under taps at
     about 0.87 V at ss_cold. Not kept; not fixed: EN to READY 1.73 us at ss_cold (the
-    contract 1.6 us). Next: a comparator whose o1 is clamped near its trip while VDNW
-    is under the rise, or a tail of 4.8 uA with a low-threshold pair.
+    contract 1.6 us). Also tried: the tail at 4.8 uA with a low-threshold pair
+    (nfet_01v8_lvt): READY 1.27 us at ss_cold, but before both wells reached 3.3 V
+    (1.28 us), and pump_rdy at ss_cold found no fall of dnw_ok at all (pump and
+    pump_rdy at ss_cold, design runs, not kept). Next: a comparator whose o1 is
+    clamped near its trip while VDNW is under the rise.
 64. **The start's forward bias at ss_cold rose from 0.234 to 0.248 V** (pump bench,
     pfwd_v, before and after fixes 61-62; row 0.3 V). Not the soft start's earlier
     begin: an RC delay from EN to the soft start's set (xsd holding vdrv at vss
