@@ -21,6 +21,13 @@ sits in the top for the mode bench. A Verilog-A model (OpenVAF) stands for the s
 in both states with its compression. The datasheet is doc/datasheet.md. What is still
 open stands in `signoff/pending` (CI prints it).
 
+Beyond the specification (the review of the signed-off design): every exit (TX, EN or
+the wells' bias falling, or the clock stopping) holds the Tx state for the PA-off time
+under a live PA; dnw_ok has real hysteresis and READY rises in every mismatch sample;
+the pump's junctions stay in range from EN's first edge; and EN low is an off mode
+that draws under 1 uA. The power headroom over 18 dBm, Touchstone views and the pump
+and drivers drawn are still to come (doc/review.md, S2 and S7).
+
 ## Block diagram
 
 ```
@@ -192,7 +199,8 @@ the pending list `signoff/pending`.
 - doc/design-notes.md: each design failure met, with its cause and fix, and the
   figures of the design runs.
 - doc/review.md: the project's review table of the design review's findings (R1 to
-  R12) and of the review of the first cut (F1 to F7).
+  R12), of the review of the first cut (F1 to F7) and of the review of the signed-off
+  design (S1 to S7).
 - doc/design_review.rst: the cases of the second review of the plan.
 - doc/interface.md: the interface rules.
 - doc/ctrl.md, doc/model.md: the controller and the model.

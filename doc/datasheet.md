@@ -32,7 +32,7 @@ unless a table names another run.
 |---|---|---|---|---|
 | 1 | 1 | Tx (after READY) | M1 on: the Tx loss | M2 on: P3 held near ground |
 | 0 | 1 | Rx | M1 off | pi match, trimmed |
-| x | 0 | off: the pump stops, READY low, M1 off (its interlock) | off | as Rx |
+| x | 0 | off, once the exit is over: the pump's clock gated, its comparators off, its bandgap idling; READY low; VDD under 1 uA | M1 off | as Rx (M2 off) |
 
 The off mode (EN low, once the controller's exit is over): the pump's clock is gated at
 its input, its comparators, its linear stage and its timers draw no current, its

@@ -364,8 +364,8 @@ sample, S3:
     ns, which the pump's clock edges still bound in the first part: the same figures
     within 0.1 mV at tt in 53 s.
 
-Met in the work on the review of the signed-off design, the review of the signed-off
-design, S1:
+Met in the work on the review of the signed-off design, every exit under a live PA
+(S1):
 
 36. **The mode bench's first change came 37 ns after READY at ss_cold** (the bench's
     first run under the PA that obeys the datasheet; it stopped on its own check, 100
@@ -571,6 +571,69 @@ the pump bench (signoff sim ... --corner <each>).
     the next step: a 80-240 fF capacitor from enb to og (to step og with the pass
     current) moved READY by 0.04-0.11 us and is not in the pump.
 
+Met in the work on the review of the signed-off design, EN to READY at the slow
+corners after the off mode and the soft start:
+
+61. **EN to READY 1.99 us at ss_hot: VDNW's final approach followed vref** (the pump
+    bench on main; 1.90 us in a design deck of the pump alone at ss_hot). Cause (the
+    deck's waveforms): at EN the reference's load rises about twentyfold (the core at
+    ten times its idle current, the two dividers on vbg connected again), while the
+    pass PMOS's gate stood at its idle level: vbg fell from 1.24 to 1.03 V in 0.2 us
+    and came back with the Miller loop's slow tail (tau about 0.6 us), vref with it
+    (0.77 V at 0.4 us, 0.87 V at 2 us); the linear stage holds VDNW to vref, and
+    dnw_ok's threshold moves with vref. Fix: the pass PMOS split by its load - a
+    0.42/3 device alone with EN low, and a 9.5/2 device joined by a switch (gate enb)
+    with EN high, so og stands near its running level in the idle state: vbg dips to
+    1.16 V only (deck, ss_hot). Tried: 0.5/2 (og 0.62 against 0.51 V running; vbg to
+    1.11 V, READY 1.70 us); 0.42/4 (og a little low; vbg overshot by 15 mV, VDNW to
+    3.50 V); 0.42/8 (VDNW to 3.60 V) (decks at ss_hot). At ff_hot vbg still
+    overshoots to 1.26 V 0.5 us after EN (to 1.235 V before), the stop threshold with
+    it: wb2 reaches 4.949 V in the pump bench at ff_hot against 4.889 V before (row
+    5.0 V; 4.955 V with dnw_ok's comparator as kept; 0.42/2.5 gave 4.937 V in the
+    deck).
+62. **The clock first ran 0.2 us after EN: it waited for the stop comparator.**
+    Cause: asleep, the stop comparator's first stage output floated high, so "above"
+    stood high and held the run latch reset until nb had woken its tail and its
+    second stage's pb (0.22 us at ss_hot; deck). Fix: with EN low the stop
+    comparator's o1 is held low and its output high, the restart comparator's output
+    low, so the run latch stays set through the off mode and the clock may run from
+    EN. The soft start's latch, set by run before, would then have begun with vdrv
+    still floated up from the off mode: it is now set once rung is high and vdrv is
+    low, and the clock's first edge waits for it.
+63. **READY came 0.25-0.3 us after VDNW passed the rise at ss_cold** (deck of the
+    pump alone: VDNW over the rise at 1.35 us, READY at 1.65 us; the pump bench 1.73 us
+    with fixes 61-62). Cause: dnw_ok's comparator, tail 2.4 uA, rests with o1 near
+    vdd under the threshold and slews it over about 1.2 V into its second stage's trip
+    with a few mV of overdrive. Tried: its tail at 4.8 uA (tw 8, the sink a quarter of
+    it as before): READY 1.42 us in the deck, 1.46 us in the pump bench at ss_cold,
+    but pump_rdy at ss_cold read the rise at 3.269 V and the fall at 3.235 V, under
+    the 3.3 V floor (tw 6: 3.349 and 3.316 V; tw 4: 3.383 and 3.348 V; 3.385 and
+    3.354 V at tt with tw 8): the larger tail has too little headroom under taps at
+    about 0.87 V at ss_cold. Not kept; not fixed: EN to READY 1.73 us at ss_cold (the
+    contract 1.6 us). Also tried: the tail at 4.8 uA with a low-threshold pair
+    (nfet_01v8_lvt): READY 1.27 us at ss_cold, but before both wells reached 3.3 V
+    (1.28 us), and pump_rdy at ss_cold found no fall of dnw_ok at all (pump and
+    pump_rdy at ss_cold, design runs, not kept). Next: a comparator whose o1 is
+    clamped near its trip while VDNW is under the rise.
+64. **The start's forward bias at ss_cold rose from 0.234 to 0.248 V** (pump bench,
+    pfwd_v, before and after fixes 61-62; row 0.3 V). Not the soft start's earlier
+    begin: an RC delay from EN to the soft start's set (xsd holding vdrv at vss
+    meanwhile) read 0.248 V with about 40 ns and 0.242 V with about 0.2 us, and the
+    0.2 us delay took READY to 1.71 us and VDNW to 3.512 V at 2 us (the window's
+    3.5 V missed) (pump bench at ss_cold, design runs, not kept). Cause not found in
+    the time; met with 52 mV.
+65. **With the start from EN the restart read 0.316 V at ss_cold** (pump_off,
+    pfwd_restart_v, 4 us of off mode; 0.20-0.25 V there before; 0.211 V at tt,
+    0.166 V at ss_hot, 0.240 V at ff_cold and at ff_hot, where it read 0.36 and
+    0.63 V before). Tried (with dnw_ok's comparator at tw 8, failure 63): an RC delay from EN to the soft start's set read 0.296 V
+    with about 40 ns and 0.267 V with about 100 ns, and 0.296 V again with xsd 8 um
+    (vdrv fully at vss when the soft start begins), so the level vdrv starts from is
+    not the cause; the time from EN to the first edges is (pump_off at ss_cold,
+    design runs, not kept: 100 ns cost about 0.13 us of READY at ss_cold, and the
+    0.2 us delay of failure 64 took VDNW over the window's 3.5 V at 2 us). Not fixed
+    (row pump_restart_fwd pending); the node that still settles in that time was not
+    found.
+
 ## The drawn core
 
 layout/tektrs_core.tcl draws the core in Magic from the kit's generators (nfet_01v8
@@ -659,72 +722,10 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   ss_cold (failure 65).
 - With the start from EN (failures 61-62), EN to both deep n-wells at 3.3 V reads
   1.28 us at ss_cold and 1.01 us at ss_hot, over the architecture's 1 us budget at ss,
-  and EN to READY 1.73 us at ss_cold (1.55 us at ss_hot), over the 1.6 us that the
-  mode bench's row needs there (failure 63) (the bias row
-  at 2 us and the mode bench's EN-to-READY row, 2 us, are met); the pump and drivers
+  and EN to READY 1.73 us at ss_cold (1.55 us at ss_hot) in the pump bench: the bias
+  row at 2 us and the mode bench's EN-to-READY row (2 us) are met, with little to
+  spare at ss_cold (failure 63: dnw_ok's comparator slews for 0.25-0.3 us); the pump and drivers
   draw 52 uA at tt, over the architecture's 30 uA for after sign-off (the issue on the
   power headroom takes the running current).
 - The controller's flow GDS is not run through KLayout's DRC deck (the flow's own
   router DRC is clean); it has 16 hold buffers from the fast corner.
-
-## Failures met in part start (EN to READY at the slow corners)
-
-61. **EN to READY 1.99 us at ss_hot: VDNW's final approach followed vref** (the pump
-    bench on main; 1.90 us in a design deck of the pump alone at ss_hot). Cause (the
-    deck's waveforms): at EN the reference's load rises about twentyfold (the core at
-    ten times its idle current, the two dividers on vbg connected again), while the
-    pass PMOS's gate stood at its idle level: vbg fell from 1.24 to 1.03 V in 0.2 us
-    and came back with the Miller loop's slow tail (tau about 0.6 us), vref with it
-    (0.77 V at 0.4 us, 0.87 V at 2 us); the linear stage holds VDNW to vref, and
-    dnw_ok's threshold moves with vref. Fix: the pass PMOS split by its load - a
-    0.42/3 device alone with EN low, and a 9.5/2 device joined by a switch (gate enb)
-    with EN high, so og stands near its running level in the idle state: vbg dips to
-    1.16 V only (deck, ss_hot). Tried: 0.5/2 (og 0.62 against 0.51 V running; vbg to
-    1.11 V, READY 1.70 us); 0.42/4 (og a little low; vbg overshot by 15 mV, VDNW to
-    3.50 V); 0.42/8 (VDNW to 3.60 V) (decks at ss_hot). At ff_hot vbg still
-    overshoots to 1.26 V 0.5 us after EN (to 1.235 V before), the stop threshold with
-    it: wb2 reaches 4.949 V in the pump bench at ff_hot against 4.889 V before (row
-    5.0 V; 4.955 V with dnw_ok's comparator as kept; 0.42/2.5 gave 4.937 V in the
-    deck).
-62. **The clock first ran 0.2 us after EN: it waited for the stop comparator.**
-    Cause: asleep, the stop comparator's first stage output floated high, so "above"
-    stood high and held the run latch reset until nb had woken its tail and its
-    second stage's pb (0.22 us at ss_hot; deck). Fix: with EN low the stop
-    comparator's o1 is held low and its output high, the restart comparator's output
-    low, so the run latch stays set through the off mode and the clock may run from
-    EN. The soft start's latch, set by run before, would then have begun with vdrv
-    still floated up from the off mode: it is now set once rung is high and vdrv is
-    low, and the clock's first edge waits for it.
-63. **READY came 0.25-0.3 us after VDNW passed the rise at ss_cold** (deck of the
-    pump alone: VDNW over the rise at 1.35 us, READY at 1.65 us; the pump bench 1.73 us
-    with fixes 61-62). Cause: dnw_ok's comparator, tail 2.4 uA, rests with o1 near
-    vdd under the threshold and slews it over about 1.2 V into its second stage's trip
-    with a few mV of overdrive. Tried: its tail at 4.8 uA (tw 8, the sink a quarter of
-    it as before): READY 1.42 us in the deck, 1.46 us in the pump bench at ss_cold,
-    but pump_rdy at ss_cold read the rise at 3.269 V and the fall at 3.235 V, under
-    the 3.3 V floor (tw 6: 3.349 and 3.316 V; tw 4: 3.383 and 3.348 V; 3.385 and
-    3.354 V at tt with tw 8): the larger tail has too little headroom under taps at
-    about 0.87 V at ss_cold. Not kept; not fixed: EN to READY 1.73 us at ss_cold (the
-    contract 1.6 us). Also tried: the tail at 4.8 uA with a low-threshold pair
-    (nfet_01v8_lvt): READY 1.27 us at ss_cold, but before both wells reached 3.3 V
-    (1.28 us), and pump_rdy at ss_cold found no fall of dnw_ok at all (pump and
-    pump_rdy at ss_cold, design runs, not kept). Next: a comparator whose o1 is
-    clamped near its trip while VDNW is under the rise.
-64. **The start's forward bias at ss_cold rose from 0.234 to 0.248 V** (pump bench,
-    pfwd_v, before and after fixes 61-62; row 0.3 V). Not the soft start's earlier
-    begin: an RC delay from EN to the soft start's set (xsd holding vdrv at vss
-    meanwhile) read 0.248 V with about 40 ns and 0.242 V with about 0.2 us, and the
-    0.2 us delay took READY to 1.71 us and VDNW to 3.512 V at 2 us (the window's
-    3.5 V missed) (pump bench at ss_cold, design runs, not kept). Cause not found in
-    the time; met with 52 mV.
-65. **With the start from EN the restart read 0.316 V at ss_cold** (pump_off,
-    pfwd_restart_v, 4 us of off mode; 0.20-0.25 V there before; 0.211 V at tt,
-    0.166 V at ss_hot, 0.240 V at ff_cold and at ff_hot, where it read 0.36 and
-    0.63 V before). Tried (with dnw_ok's comparator at tw 8, failure 63): an RC delay from EN to the soft start's set read 0.296 V
-    with about 40 ns and 0.267 V with about 100 ns, and 0.296 V again with xsd 8 um
-    (vdrv fully at vss when the soft start begins), so the level vdrv starts from is
-    not the cause; the time from EN to the first edges is (pump_off at ss_cold,
-    design runs, not kept: 100 ns cost about 0.13 us of READY at ss_cold, and the
-    0.2 us delay of failure 64 took VDNW over the window's 3.5 V at 2 us). Not fixed
-    (row pump_restart_fwd pending); the node that still settles in that time was not
-    found.
