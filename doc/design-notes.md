@@ -634,6 +634,31 @@ corners after the off mode and the soft start:
     (row pump_restart_fwd pending); the node that still settles in that time was not
     found.
 
+Met in the sign-off run after the parts were merged (`signoff run signoff/tektrs.toml`,
+2026-12-24: SIGNOFF FAIL on these three rows and pump_restart_fwd; the three then went
+on the pending list):
+
+66. **The mode bench's start window read the wells at -0.07 V at ss_cold** (row
+    mode_well_reverse; mode_en_ready read -50 ns there, a pass for the wrong reason).
+    Cause: the operating point, found by gmin stepping, left the controller's and the
+    pump's logic at mid-rail at t = 0 (READY 0.875 V, dnw_ok 0.82 V, g1 0.80 V; a copy
+    of the run's deck to 300 ns), so the bench read READY as rising at t = 0 and its PA
+    fired 50 ns later into wells still at 0 V, before EN. Not the circuit: rst_n is low
+    then and READY may not be heeded before EN. Fix: the bench's PA heeds READY only
+    from EN's rise, READY's first rise is read from EN, and the bench stops if READY is
+    high at EN's rise. FIX_RUN_RESULT
+67. **dnw_ok's fall read 3.297 V in 2 of pump_rdy's 90 samples** (ff_hot, samples 29
+    and 30, 3.297 and 3.297 V; row dnw_ok_fall_rdy_mismatch, 3.3 V; 3.328 V at the least in the
+    S3 window's design runs). Cause, not yet confirmed by a run: the work merged after those runs
+    changed the reference (the bandgap's amplifier at pair 24/4 for a fast start, its
+    idle series resistors), and dnw_ok's fall moves with vref. Not fixed (pending).
+68. **VDNW passed 3.5 V in 4 of pump_mc's 120 samples** (ss_cold samples 15, 21, 23, 27: 3.507-3.529 V;
+    row dnw_window_mismatch, 3.5 V). Cause: with the start
+    from EN the pump reaches 2 us after EN with VDNW still settling from its start's
+    overshoot (3.481 V at 2 us at ss_cold, nominal) and the linear stage's spread on
+    top. Not fixed (pending): a start that overshoots less, or a linear stage with more
+    loop gain (the open points).
+
 ## The drawn core
 
 layout/tektrs_core.tcl draws the core in Magic from the kit's generators (nfet_01v8
