@@ -191,7 +191,14 @@ Bpqs  pqs   0 V = 0.5 * (1 + tanh((v(pqd) - 0.63) / 0.01))
 * one level, so that it shows the switch and not a change of level; the 18 dBm burst
 * follows it. Each envelope through 1 ns (1 kOhm, 1 pF): 2.5 periods, and off (under
 * 0.2%) 6 ns after its request ends.
-Brdy  rdy   0 V = 0.5 * (1 + tanh((v(ready) - 0.5 * {vdd}) / 0.03))
+* The PA heeds READY only from EN's rise (ren): before it the controller is in reset or
+* idle and READY is low; the operating point may leave the logic at mid-rail for the
+* first nanoseconds (at ss_cold it put READY at 0.875 V and dnw_ok at 0.82 V at t = 0,
+* before the reset had acted, and the PA fired 50 ns later into wells at 0 V: a run of
+* the sign-off read the wells' reverse bias at -0.07 V in the start window). The bench
+* stops with a message if READY is high at EN's rise.
+Vren  ren   0 pwl(0 0 {t_en} 0 {t_en+1n} 1)
+Brdy  rdy   0 V = v(ren) * 0.5 * (1 + tanh((v(ready) - 0.5 * {vdd}) / 0.03))
 Rosx  rdy   osx 30k
 Cosx  osx   0   1p
 Bs1   s1    0 V = v(rdy) * 0.5 * (1 + tanh((v(osx) - 0.81) / 0.01))
@@ -264,7 +271,12 @@ option noinit
 option klu
 tran 5p $&t_stop 0 2n
 let vh = 0.5 * v(vdd)[0]
-meas tran tr1p when v(ready)=vh rise=1 >> meas.log
+meas tran rdy_en find v(ready) at=$&t_en >> meas.log
+if rdy_en > vh
+  echo "mode: READY at $&rdy_en V at EN's rise: the reset did not hold it low" >> meas.log
+  quit 1
+end
+meas tran tr1p when v(ready)=vh rise=1 td=$&t_en >> meas.log
 let d1 = t_txf - 100n
 let d2 = t_txr
 let d3 = t_enf - 100n

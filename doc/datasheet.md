@@ -226,7 +226,7 @@ rule (rated 5.0 V plus 10%).
 | M1, M2 (nfet_01v8): any terminal pair, steady 18 dBm | 1.95 V | 1.942 V (M1 gate-drain) | tx_comp, ff_hot |
 | M1, M2: any terminal pair, through the mode changes and each exit's hold under the 18 dBm PA | 1.95 V | 1.920 V (M1), 1.830 V (M2) | mode ff_hot |
 | M1, M2: source or drain to body, forward | 0.3 V | 0.261 V (steady), 0.278 V (changes and holds) | tx_comp ff_hot; mode ff_cold |
-| Deep n-well to p-well and to substrate, reverse, least | >= 1 V (architecture) | 2.04 V (steady), 2.17 V (changes and holds) | tx_comp ss_hot; mode ss_cold (its start window read -0.07 V, a bench artefact: design notes, failure 66, in the pending list) |
+| Deep n-well to p-well and to substrate, reverse, least | >= 1 V (architecture) | 2.04 V (steady), 2.17 V (changes and holds) | tx_comp ss_hot; mode ss_cold (its start window read -0.07 V in the sign-off run, a bench artefact fixed since: design notes, failure 66) |
 | p-well to deep n-well (diode_pw2dn), reverse | 5.0 V | 4.75 V | tx_comp ss_hot, top start |
 | deep n-well to substrate (diode_ps2dn), reverse | 5.0 V | 4.54 V | tx_comp ss_hot, top start |
 | MIM of the RF path (C2, Cbb, C3, trim units) | 5.0 V | 2.70 V | tx_comp ff_cold |
@@ -252,7 +252,7 @@ names a design run.
 | Figure | tt | worst | Run |
 |---|---|---|---|
 | EN to both deep n-wells at 3.3 V | 0.83 us | 1.28 us (ss_cold) | pump |
-| EN to READY, TX high, discharged pump | 1391 ns | 1751 ns (ss_hot) | mode; at ss_cold the run read READY at t = 0 (a bench artefact, design notes, failure 66; the pump bench there: 1.73 us) |
+| EN to READY, TX high, discharged pump | 1391 ns | 1751 ns (ss_hot) | mode; at ss_cold the run read READY at t = 0 (a bench artefact, design notes, failure 66): 1591 ns in the fixed bench's design run |
 | Deep n-well bias from 2 us after EN | 3.436-3.458 V | 3.419-3.481 V over the corners; 3.392-3.529 V in 30 samples at ss_cold and ff_cold (4 samples over 3.5 V at ss_cold, in the pending list) | pump, pump_mc |
 | dnw_ok falls at VDNW | 3.352 V | 3.338 V (ff_hot); 3.307 V in 30 samples (ss_cold, pump_thr), 3.297 V (ff_hot, pump_rdy; 2 of 90 samples under 3.3 V, in the pending list) | pump_thr, pump_rdy |
 | dnw_ok's hysteresis (rise less fall, 5.6 mV/us ramp) | 36 mV (about 23 mV by its taps) | 33.2 mV in 30 samples (ss_cold) | pump_rdy |

@@ -646,7 +646,11 @@ on the pending list):
     fired 50 ns later into wells still at 0 V, before EN. Not the circuit: rst_n is low
     then and READY may not be heeded before EN. Fix: the bench's PA heeds READY only
     from EN's rise, READY's first rise is read from EN, and the bench stops if READY is
-    high at EN's rise. FIX_RUN_RESULT
+    high at EN's rise. With it the mode bench at ss_cold meets every row (`signoff sim
+    signoff/tektrs.toml mode --corner ss_cold`, design run): EN to READY 1591 ns, the
+    wells' least reverse bias 2.170 V, hold 121.7 ns, the wells through the holds
+    3.316 V; the other corners were not rerun (READY there rose about 1 us after EN in
+    the sign-off run, so the gate changes nothing before it).
 67. **dnw_ok's fall read 3.297 V in 2 of pump_rdy's 90 samples** (ff_hot, samples 29
     and 30, 3.297 and 3.297 V; row dnw_ok_fall_rdy_mismatch, 3.3 V; 3.328 V at the least in the
     S3 window's design runs). Cause, not yet confirmed by a run: the work merged after those runs
