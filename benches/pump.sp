@@ -263,7 +263,8 @@ set jb = ( xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpump.wb1 xdut.xpum
 
 let gmim = 0
 let k = 1
-while k <= 30
+let nlist = $#ma
+while k <= nlist
   set kk = "$&k"
   set na = $ma[$kk]
   set nb = $mb[$kk]
@@ -277,7 +278,8 @@ echo "mim_max_v = $&gmim"
 
 let gres = 0
 let k = 1
-while k <= 19
+let nlist = $#ra
+while k <= nlist
   set kk = "$&k"
   set na = $ra[$kk]
   set nb = $rb[$kk]
@@ -291,7 +293,8 @@ echo "res_max_v = $&gres"
 
 let gmos = 0
 let k = 1
-while k <= 67
+let nlist = $#qa
+while k <= nlist
   set kk = "$&k"
   set na = $qa[$kk]
   set nb = $qb[$kk]
@@ -310,7 +313,8 @@ let iok = time ge t_rdy
 let gfwd = -10
 let gfrun = -10
 let k = 1
-while k <= 13
+let nlist = $#ja
+while k <= nlist
   set kk = "$&k"
   set na = $ja[$kk]
   set nb = $jb[$kk]

@@ -94,7 +94,8 @@ set ma = ( xp.og xp.vref xp.vbg xp.vrn vdnw xp.treg xp.n2 xp.ts vdnw xp.cl1 xp.c
 set mb = ( xp.vbg nz nz nz xp.treg nz xp.ts nz nz nz nz nz nz nz xp.p1 xp.p2 xp.p1 xp.p2 xp.q2 xp.q2n vdd nz xp.p2 xp.p1 xp.p2 xp.p1 xp.q1 xp.q1n xp.n1 vdd )
 let gmim = 0
 let k = 1
-while k <= 30
+let nlist = $#ma
+while k <= nlist
   set kk = "$&k"
   set na = $ma[$kk]
   set nb = $mb[$kk]

@@ -101,7 +101,8 @@ let gfo = -10
 let gfa = -10
 let gfr = -10
 let k = 1
-while k <= 13
+let nlist = $#ja
+while k <= nlist
   set kk = "$&k"
   set na = $ja[$kk]
   set nb = $jb[$kk]
