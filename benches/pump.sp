@@ -40,13 +40,18 @@ tektrs pump: deep n-well bias from EN rising, transient of the switch
 *              (g5v0d10v5; the project's row: 5.5 V)
 *   res_max_v  greatest voltage across any res_high_po of the pump, the divider's
 *              among them (the kit's documented range: 5.0 V)
-*   pfwd_v     greatest forward bias of a pump junction whose emitter would inject into
-*              the substrate, from EN rising to the end (the start from a discharged
-*              pump included; row 0.3 V; the review of the signed-off design, S4): each
-*              p+ node to the n-well it sits in (transfer PMOS, start-up diodes and
-*              well-bias rectifiers on wb1 and wb2, the linear stage's mirror on n2) and
-*              stage 2's isolated p-well (on n1) to its deep n-well (wb2); stage 1's
-*              p-well and deep n-well both sit on vdd
+*   pfwd_v     greatest forward bias of the listed pump junctions (ja to jb below),
+*              whose emitters would inject into the substrate, from EN rising to the
+*              end (the start from a discharged pump included; row 0.3 V; the review of
+*              the signed-off design, S4): the p+ nodes of the transfer PMOS, the
+*              start-up diodes and the gate doublers (the flying nodes, n1, n2, h1a to
+*              h2b, which the well-bias rectifiers' channels join) to wb1 and wb2, vdnw
+*              and vg to the linear stage's n-well on n2, and stage 2's isolated p-well
+*              (on n1) to its deep n-well (wb2); stage 1's p-well and deep n-well both
+*              sit on vdd. Not in the list: the rectifiers' bootstrapped gates ga1, gb1
+*              (the clamp pair's p+ drains in wb1) and ga2, gb2 (in wb2), which
+*              forward-bias to their well past 0.3 V at the first clock edge of every
+*              start (failing; in the pending list)
 *   pfwd_run_v the same from READY rising to the end: every restart of the regulation
 *   wb1_sub_v  greatest voltage of stage 1's PMOS n-well (wb1) to the substrate over
 *              the whole run; wb2_sub_v stage 2's PMOS n-well and its NMOS' isolating

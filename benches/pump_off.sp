@@ -6,19 +6,25 @@ tektrs pump_off: the off mode and a restart from it, the pump alone
 * pump_mc (each switch's Rdnw into the well's capacitance).
 * Prints (the review of the signed-off design, S6):
 *   idd_off_ua    mean current from vdd from 1 us to 4 us after EN falls (the off mode,
-*                 from the transient; the clock running at the pins)
+*                 from the transient; the clock running at the pins): the pump's alone.
+*                 The gate drivers, on the same VDD in the product, are not in this
+*                 bench; with their leakage VDD passes 1 uA at ff_hot (failing; in the
+*                 pending list)
 *   ok_off_v      greatest |dnw_ok| from 50 ns after EN falls to EN rising again
 *   hold_off_v    greatest |dnw_hold| from 400 ns after EN falls to EN rising again
-*   off_fwd_v     greatest forward bias of any pump junction over the off mode (from EN
-*                 falling to EN rising again): each p+ node to the n-well it sits in
-*                 (transfer PMOS, start-up diodes, well-bias rectifiers on wb1 and wb2;
-*                 the linear stage's mirror on n2), and stage 2's isolated p-well (on n1)
-*                 to its deep n-well (wb2); negative where every junction stays
-*                 reverse-biased
+*   off_fwd_v     greatest forward bias of the listed pump junctions (ja to jb below,
+*                 the pump bench's list) over the off mode (from EN falling to EN rising
+*                 again): the p+ nodes of the transfer PMOS, the start-up diodes and the
+*                 gate doublers to wb1 and wb2, vdnw and vg to the linear stage's n-well
+*                 on n2, and stage 2's isolated p-well (on n1) to its deep n-well (wb2);
+*                 negative where every listed junction stays reverse-biased. Not in the
+*                 list: the rectifiers' bootstrapped gates ga1, gb1, ga2, gb2
 *   t_ok2_us      EN rising again to dnw_ok rising (the restart)
-*   vdnw_ok_v     the least of VDNW at dnw_ok's rise, at the start and at the restart:
-*                 dnw_ok rises only once the wells are biased (R3), the off mode's
-*                 comparator state cleared
+*   vdnw_ok_v     the least of VDNW at dnw_ok's rise, at the start and at the restart
+*                 after 4 us of off mode: dnw_ok rises only once the wells are biased
+*                 (R3), the off mode's comparator state cleared. After a shorter off
+*                 mode the idle bandgap has not settled and dnw_ok can rise with VDNW
+*                 under 3.3 V (failing; in the pending list)
 *   vdnw_v        least of dnw1 and dnw2 from 2 us after the restart to the end (the
 *                 bias row's floor)
 *   t_ok1_us      EN to dnw_ok rising at the first start, for the record

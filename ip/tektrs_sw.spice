@@ -6,7 +6,8 @@
 * tx2     drives M2's gate (g2): high turns M2 on, P3 to vss
 * pump_en the pump's enable; clk the 25 MHz pump clock
 * t0..t2  receive-match trim code, straight to the trim bank
-* dnw_ok  the pump's flag: the deep n-wells are biased
+* dnw_ok  the pump's flag: the deep n-wells are biased (tektrs_pump's header: after an
+*         off mode shorter than 4 us it can rise with them under 3.3 V, failing)
 * vdd     supply of the pump and the gate drivers (the supply-current row)
 *
 * The analog benches (tx_comp, pump, rx_pa) drive tx1 and tx2 straight from the bench,

@@ -6,7 +6,8 @@
 * rst_n   the controller's reset, apart from en (second review of the plan, case 5)
 * t0..t2  receive-match trim code, straight to the trim bank
 * ready   the PA may drive p1 only while it is high: the deep n-wells are biased and
-*         the Tx state has settled
+*         the Tx state has settled (after an off mode shorter than 4 us it can rise with
+*         the wells under 3.3 V: failing, in the pending list)
 * vdd     supply of the pump and the gate drivers (the supply-current row)
 * vddd    supply of the controller logic
 *

@@ -24,9 +24,17 @@ open stands in `signoff/pending` (CI prints it).
 Beyond the specification (the review of the signed-off design): every exit (TX, EN or
 the wells' bias falling, or the clock stopping) holds the Tx state for the PA-off time
 under a live PA; dnw_ok has real hysteresis and READY rises in every mismatch sample;
-the pump's junctions stay in range from EN's first edge; and EN low is an off mode
-that draws under 1 uA. The power headroom over 18 dBm, Touchstone views and the pump
-and drivers drawn are still to come (doc/review.md, S2 and S7).
+the pump's transfer switches, start-up diodes, gate doublers and linear stage stay
+within the 0.3 V forward-bias limit from EN's first edge at a start from a discharged
+pump, but the wells' rectifiers' bootstrapped gates forward-bias to their n-well past
+0.3 V at the first clock edge of every start (failing); and EN low is an off mode in
+which the pump draws under 1 uA from VDD, while with the gate drivers' leakage VDD's
+current passes 1 uA at ff_hot (failing). The bias figures hold with EN raised once the
+pump's reference has settled, as every bench starts: after a power-up with EN high
+READY rises with the bias over its window's top, and after an off mode shorter than
+4 us it can rise with the bias under 3.3 V (both failing). Each failing case stands in
+`signoff/pending`. The power headroom over 18 dBm, Touchstone views and the pump and
+drivers drawn are still to come (doc/review.md, S2 and S7).
 
 ## Block diagram
 

@@ -7,7 +7,8 @@ its Rx path is a C-L-C pi match with a 3-bit trim of the capacitor at P3, and an
 charge pump biases the deep n-wells. A small controller sequences the switches and tells
 the PA when it may drive (READY). Figures below come from the sign-off run on the drawn
 core's extraction at the five corners (tt; ss and ff at -40 C and 85 C; VDD 1.62-1.98 V)
-unless a table names another run.
+unless a table names another run. A case marked failing is not met; each stands in the
+pending list with its cause.
 
 ## Pins
 
@@ -21,7 +22,7 @@ unless a table names another run.
 | clk | in | 25 MHz clock from the chip: the pump's and the controller's |
 | rst_n | in | the controller's reset, active low, apart from en |
 | t2 t1 t0 | in | Rx trim code (4 t2 + 2 t1 + t0), static |
-| ready | out | high: the deep n-wells are biased and the Tx state has settled; the PA may drive P1 only then |
+| ready | out | high: the deep n-wells are biased and the Tx state has settled; the PA may drive P1 only then. After an off mode shorter than 4 us READY can rise with the wells under 3.3 V (failing; the off mode below) |
 | vdd | supply | 1.8 V (1.62-1.98 V): the pump and the gate drivers |
 | vddd | supply | 1.8 V: the controller logic |
 | vss | ground | |
@@ -32,19 +33,26 @@ unless a table names another run.
 |---|---|---|---|---|
 | 1 | 1 | Tx (after READY) | M1 on: the Tx loss | M2 on: P3 held near ground |
 | 0 | 1 | Rx | M1 off | pi match, trimmed |
-| x | 0 | off, once the exit is over: the pump's clock gated, its comparators off, its bandgap idling; READY low; VDD under 1 uA | M1 off | as Rx (M2 off) |
+| x | 0 | off, once the exit is over: the pump's clock gated, its comparators off, its bandgap idling; READY low; the pump under 1 uA from VDD (with the gate drivers' leakage VDD passes 1 uA at ff_hot, failing) | M1 off | as Rx (M2 off) |
 
 The off mode (EN low, once the controller's exit is over): the pump's clock is gated at
 its input, its comparators, its linear stage and its timers draw no current, its
 drivers' soft start is reset, the divider on its stage output is cut, and its bandgap
 idles at a tenth of its current with its reference dividers cut, so that the reference
-stays near its value. VDD draws 0.60 uA at tt, 0.47-0.89 uA over the five corners
-(pump_off, 1-4 us after EN falls; row 1 uA, met), with no junction forward-biased (at
-most 0.031 V). EN high again brings dnw_ok back 0.69-1.21 us after EN (0.96 us at tt;
-the pump alone, after 4 us of off mode), the bias at 3.423-3.450 V from 2 us on. A
-restart while the pump's wells are still up forward-biases its junctions by
-0.166-0.240 V over four corners but 0.316 V at ss_cold (row 0.3 V, in the pending
-list; design notes, failure 65). Figures from the sign-off run of 2026-12-24.
+stays near its value. The pump draws 0.60 uA from VDD at tt, 0.47-0.89 uA over the
+five corners (pump_off, the pump alone, 1-4 us after EN falls; row 1 uA, met), with
+none of its judged junctions forward-biased (at most 0.031 V; the rows name them). VDD
+also feeds the gate drivers, whose output PMOS leak in the off mode: with them VDD's
+current passes 1 uA at ff_hot (failing; no bench of the project runs the pump and the
+drivers together with EN low). EN high again after 4 us of off mode brings dnw_ok back
+0.69-1.21 us after EN (0.96 us at tt; the pump alone), with VDNW at 3.376 V at the
+least at its rise and at 3.423-3.450 V from 2 us on. After a shorter off mode the idle
+bandgap's loop has not settled: when EN restores its load the reference dips, dnw_ok's
+rising threshold falls with it, and dnw_ok, M1's gate and READY can come with VDNW
+under 3.3 V (failing). A restart while the pump's wells are still up forward-biases
+its judged junctions by 0.166-0.240 V over four corners but 0.316 V at ss_cold (row
+0.3 V, in the pending list; design notes, failure 65). Figures from the sign-off run
+of 2026-12-24.
 
 ## Interface rules
 
@@ -52,7 +60,9 @@ list; design notes, failure 65). Figures from the sign-off run of 2026-12-24.
   matching networks; no bias is fed through a port (the switches' bias assumes 0 V on
   their sources and drains; L1 and M2 join the ports to vss).
 - The PA may drive P1 only while READY is high. READY rises after the deep n-wells have
-  reached their threshold (dnw_ok) and M1 has been on for a cycle; it falls at once
+  reached their threshold (dnw_ok) and M1 has been on for a cycle (after an off mode
+  shorter than 4 us dnw_ok and READY can come with the wells under 3.3 V: failing, the
+  off mode above); it falls at once
   when TX falls (1.3-1.9 ns), when EN falls, or when the wells lose their bias.
 - The PA-off time: whatever takes READY low (TX falling, EN falling, the wells' bias
   lost, the clock stopped), M1 and M2 hold the Tx state for 120 ns at the least from
@@ -227,22 +237,29 @@ rule (rated 5.0 V plus 10%).
 | M1, M2: any terminal pair, through the mode changes and each exit's hold under the 18 dBm PA | 1.95 V | 1.920 V (M1), 1.830 V (M2) | mode ff_hot |
 | M1, M2: source or drain to body, forward | 0.3 V | 0.261 V (steady), 0.278 V (changes and holds) | tx_comp ff_hot; mode ff_cold |
 | Deep n-well to p-well and to substrate, reverse, least | >= 1 V (architecture) | 2.04 V (steady), 2.17 V (changes and holds) | tx_comp ss_hot; mode ss_cold (its start window read -0.07 V in the sign-off run, a bench artefact fixed since: design notes, failure 66) |
-| p-well to deep n-well (diode_pw2dn), reverse | 5.0 V | 4.75 V | tx_comp ss_hot, top start |
-| deep n-well to substrate (diode_ps2dn), reverse | 5.0 V | 4.54 V | tx_comp ss_hot, top start |
+| p-well to deep n-well (diode_pw2dn), reverse, VDNW in its window (3.3-3.5 V) | 5.0 V | 4.75 V; after a power-up, the PA driving 18 dBm from READY's first rise (VDNW then over the window's top): over 5.0 V (failing) | tx_comp ss_hot, top start; the power-up in no bench of the project |
+| deep n-well to substrate (diode_ps2dn), reverse, VDNW in its window (3.3-3.5 V) | 5.0 V | 4.54 V; after a power-up, the PA driving 18 dBm from READY's first rise: over 5.0 V (failing) | tx_comp ss_hot, top start; the power-up in no bench of the project |
 | MIM of the RF path (C2, Cbb, C3, trim units) | 5.0 V | 2.70 V | tx_comp ff_cold |
 | res_high_po of the core (Rg, Rb, Rdnw, Rgd) | 5.0 V; 500 uA/um | 4.53 V; 121 uA/um | tx_comp ff_hot, ff_cold |
 | Pump: any node (5 V devices) | 5.5 V | 4.96 V | pump ff_hot |
 | Pump: 5 V device terminal pairs | 5.5 V | 4.95 V | pump ff_hot |
 | Pump: MIMs; res_high_po | 5.0 V; 5.0 V | 3.79 V; 3.76 V | pump ff_cold |
-| Pump: p+ to its PMOS n-wells and stage 2's p-well to its deep n-well, forward, from EN (the start from a discharged pump included) | 0.3 V | 0.248 V (a restart from the off mode 0.316 V at ss_cold, in the pending list) | pump ss_cold; pump_off ss_cold |
+| Pump: the transfer switches, start-up diodes, gate doublers and linear stage (p+ to their n-wells) and stage 2's p-well to its deep n-well, forward, from EN (the start from a discharged pump included) | 0.3 V | 0.248 V (a restart from the off mode 0.316 V at ss_cold, in the pending list) | pump ss_cold; pump_off ss_cold |
+| Pump: the wells' rectifiers' bootstrapped gates (the clamp pairs' p+ in wb1 and wb2) to their n-well, forward, at the first clock edge of every start | 0.3 V | over 0.3 V (failing) | in no bench's junction list |
 | Pump: its wells to the substrate (wb1; wb2; n2) | 5.0 V | 3.79 V; 4.96 V; 4.75 V | pump ff_cold; ff_hot; ff_cold |
 
 The kit's preferred res_high_po current density (100 uA/um) is exceeded at ff_cold
 (121 uA/um in Rgd's narrow segments at 18 dBm); its limit of 500 uA/um holds. From EN
 to READY the pump's wells are pre-biased from VDD and its drivers' swing rises softly,
-so its junctions stay within 0.248 V of forward bias from EN on (the sign-off run of
-2026-12-24; a restart from the off mode with the wells still up reads 0.316 V at
-ss_cold, in the pending list).
+so its transfer switches, start-up diodes, gate doublers and linear stage stay within
+0.248 V of forward bias from EN on (the sign-off run of 2026-12-24; a restart from the
+off mode with the wells still up reads 0.316 V at ss_cold, in the pending list). The
+wells' rectifiers' bootstrapped gates do not: their 50 fF bootstrap capacitors are
+driven from the full-swing clock phases, which the soft start does not ease, and they
+forward-bias to their n-well past 0.3 V at the first clock edge of every start
+(failing). The two well junction rows hold with VDNW in its window; after a power-up
+READY rises with VDNW over the window's top (the start-up table), and a PA driving
+18 dBm from then takes both junctions past 5.0 V (failing).
 
 ## Start-up, mode changes and supply current
 
@@ -253,7 +270,7 @@ names a design run.
 |---|---|---|---|
 | EN to both deep n-wells at 3.3 V | 0.83 us | 1.28 us (ss_cold) | pump |
 | EN to READY, TX high, discharged pump | 1391 ns | 1751 ns (ss_hot) | mode; at ss_cold the run read READY at t = 0 (a bench artefact, design notes, failure 66): 1591 ns in the fixed bench's design run |
-| Deep n-well bias from 2 us after EN | 3.436-3.458 V | 3.419-3.481 V over the corners; 3.392-3.529 V in 30 samples at ss_cold and ff_cold (4 samples over 3.5 V at ss_cold, in the pending list) | pump, pump_mc |
+| Deep n-well bias from 2 us after EN, EN raised with the pump's reference settled (every bench of the project) | 3.436-3.458 V | 3.419-3.481 V over the corners; 3.392-3.529 V in 30 samples at ss_cold and ff_cold (4 samples over 3.5 V at ss_cold, in the pending list); after a power-up with EN high, over the window's 3.5 V top at 2 us after EN, READY rising with it there (failing) | pump, pump_mc; the power-up in no bench of the project |
 | dnw_ok falls at VDNW | 3.352 V | 3.338 V (ff_hot); 3.307 V in 30 samples (ss_cold, pump_thr), 3.297 V (ff_hot, pump_rdy; 2 of 90 samples under 3.3 V, in the pending list) | pump_thr, pump_rdy |
 | dnw_ok's hysteresis (rise less fall, 5.6 mV/us ramp) | 36 mV (about 23 mV by its taps) | 33.2 mV in 30 samples (ss_cold) | pump_rdy |
 | VDNW settled less dnw_ok's rise (READY's margin) | 48 mV (design run) | 20.5 mV in 30 samples (ff_hot) | pump_rdy |
@@ -264,7 +281,7 @@ names a design run.
 | Clock stopped in Tx: its last edge to dnw_ok's fall; to M1's gate under VDD/2 | 66.5; 270 ns | 96.0; 415 ns (ss_cold) | mode |
 | Deep n-wells' least bias from READY's fall to M1 off (EN low; clock stopped) | 3.407 V | 3.316 V (ss_cold) | mode |
 | Supply current, pump regulating and drivers (VDD) | 53.0 uA | 66.5 uA (ff_cold) | pump |
-| Supply current, EN low: the off mode (VDD) | 0.60 uA | 0.89 uA (ff_hot) | pump_off |
+| Supply current, EN low: the off mode, the pump alone (VDD) | 0.60 uA | 0.89 uA (ff_hot); with the gate drivers' leakage VDD passes 1 uA at ff_hot (failing) | pump_off; the drivers in no off-mode bench |
 | EN rising again after 4 us of the off mode to dnw_ok | 0.96 us | 1.21 us (ss_hot) | pump_off (the pump alone) |
 
 The mode bench's PA drives 18 dBm until 120 ns after each fall of READY; the phase sweep
@@ -287,7 +304,11 @@ stage's other flying node or from a small gate doubler, so they switch with the 
 VDD and drop no threshold. The stages' reservoir n2 (2.0 pF, so that the wells hold
 through an exit with the clock stopped) is regulated by gating the clock between about
 3.90 and 4.09 V; a linear stage, referenced to an on-chip bandgap, holds the deep n-well
-bias at 3.42-3.48 V from 2 us after EN over the corners. dnw_ok comes from a comparator
+bias at 3.42-3.48 V from 2 us after EN over the corners, with EN raised once the
+bandgap has settled, as in every bench of the project. After a power-up with EN high
+the idle bandgap has not settled when EN rises, its loop overshoots at EN, and the
+bias stands over the window's 3.5 V top 2 us after EN, READY rising with it there
+(failing; no bench of the project runs a power-up). dnw_ok comes from a comparator
 on the bias with about 23 mV of hysteresis from its taps; in the sign-off run of
 2026-12-24 VDNW stood at least 20.5 mV above its rise in every one of 90 mismatch
 samples at tt, ss_cold and ff_hot, so READY rose in every sample, but the fall came
@@ -295,8 +316,11 @@ under 3.3 V in 2 samples at ff_hot (3.297 V; in the pending list). A clock-loss
 detector takes dnw_ok low 49-96 ns after the clock's last edge, and an RC timer
 (dnw_hold) holds M1 for the exit, with or without the clock: M1's gate falls 147-319 ns
 after dnw_ok's fall in the mode bench with the clock stopped. The wells are pre-biased from VDD and the drivers' swing rises softly from the
-first edge, so no junction forward-biases past 0.25 V at a start; EN low is the off
-mode (above).
+first edge, so the transfer switches, start-up diodes, gate doublers and linear stage
+forward-bias by at most 0.248 V at a start from a discharged pump; the wells'
+rectifiers' bootstrapped gates forward-bias to their n-well past 0.3 V at the first
+clock edge of every start (failing; the safe operating area). EN low is the off mode
+(above).
 
 ## The Verilog-A model
 

@@ -756,5 +756,14 @@ the full diodes of a schematic run. Body tracking |v(bw1)| / |v(cp2)| in Tx at
   spare at ss_cold (failure 63: dnw_ok's comparator slews for 0.25-0.3 us); the pump and drivers
   draw 52 uA at tt, over the architecture's 30 uA for after sign-off (the issue on the
   power headroom takes the running current).
+- Five cases outside every bench fail, each in the pending list with its cause (rows
+  review_*): the wells' rectifiers' bootstrapped gates forward-bias to their n-well at
+  the first clock edge of every start (their bootstrap MIMs ride the full-swing
+  phases); the gate drivers' leakage takes VDD's off-mode current past 1 uA at ff_hot;
+  after a power-up with EN high the idle bandgap's overshoot at EN (the mechanism of
+  failure 48) puts the bias and READY over the window's top, and a PA at 18 dBm then
+  takes the well junctions past 5.0 V; after an off mode shorter than 4 us vref's dip
+  at EN lets dnw_ok and READY rise with the bias under 3.3 V. Not fixed; none is run
+  by a bench of the project yet.
 - The controller's flow GDS is not run through KLayout's DRC deck (the flow's own
   router DRC is clean); it has 16 hold buffers from the fast corner.
