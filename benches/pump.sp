@@ -92,6 +92,9 @@ Xdut p1 p2 p3 tx tx en clk t0 t1 t2 ready vdd 0 tektrs_sw rsub={rsub_est} wellcj
 
 .control
 set num_threads=1
+* KLU: the figures of ngspice's default solver within 1 mV at tt, in less time (design
+* runs of pump, pump_mc and pump_off)
+option klu
 save v(en) v(ready) i(vdd) v(vdd) v(nz) v(xdut.xrf.dnw1) v(xdut.xrf.dnw2) v(xdut.vdnw)
 + v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.run) v(xdut.xpump.p1) v(xdut.xpump.p2)
 + v(xdut.xpump.f1a) v(xdut.xpump.f1b) v(xdut.xpump.f2a) v(xdut.xpump.f2b)

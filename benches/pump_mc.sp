@@ -52,6 +52,9 @@ cwd   vdnw 0 9.3f
 
 .control
 set num_threads=1
+* KLU: the figures of ngspice's default solver within 1 mV at tt, in less time (design
+* runs of pump, pump_mc and pump_off)
+option klu
 save v(en) v(vdd) v(nz) v(dnw1) v(dnw2) v(vdnw)
 + v(xp.n1) v(xp.n2) v(xp.run) v(xp.p1) v(xp.p2)
 + v(xp.f1a) v(xp.f1b) v(xp.f2a) v(xp.f2b)

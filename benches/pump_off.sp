@@ -61,6 +61,9 @@ cwd   vdnw 0 9.3f
 
 .control
 set num_threads=1
+* KLU: the figures of ngspice's default solver within 1 mV at tt, in less time (design
+* runs of pump, pump_mc and pump_off)
+option klu
 save v(en) v(vdd) v(dnw1) v(dnw2) v(vdnw) v(ready) v(hold) i(vdd)
 + v(xp.n1) v(xp.n2) v(xp.f1a) v(xp.f1b) v(xp.f2a) v(xp.f2b)
 + v(xp.h1a) v(xp.h1b) v(xp.h2a) v(xp.h2b) v(xp.wb1) v(xp.wb2) v(xp.vg)

@@ -29,7 +29,16 @@ tektrs pump_rdy: READY from EN and dnw_ok's thresholds, in one sample (S3)
 * about 23 mV at DC; design run of this deck with tramp = 200u): this ramp errs on the
 * safe side for the fall's row and the margin's. The first part's largest step is
 * 20 ns (the pump's clock edges bound it there); 2 ns gave the same figures within
-* 0.1 mV at tt (design runs), at 85 s a run against 53 s.
+* 0.1 mV at tt (design runs at Gear and reltol 1e-4).
+* The integration: ngspice's default (trapezoidal, reltol 1e-3, trtol 7), where this
+* deck ran at Gear, reltol 1e-4 and trtol 1 (as pump_thr does: there, a long step of a
+* slow ramp across a latch's input edge let a latch land in its other state, design runs
+* of round 2). A latch landed early would read a higher fall and a smaller hysteresis.
+* Against the Gear runs (the sign-off run of 2026-12-24 evening) the 30 samples of tt,
+* ss_cold and ff_hot read READY's rise in each, the fall within 0.1 mV, the hysteresis
+* within 0.2 mV and the margin within -1.0 to +1.2 mV (the least VDNW of the start's
+* ripple, read at coarser steps) (signoff sim ... pump_rdy --corner C --samples 30,
+* design runs); one sample took 49 s against 180 s at Gear (ss_cold sample 1, two runs at once).
 
 .include ../ip/tektrs_pump.spice
 
@@ -63,10 +72,11 @@ Sfn   xp.n2 vfn sc 0 swf
 
 .control
 set num_threads=1
-* Gear integration, reltol 1e-4, trtol 1, as in pump_thr: a long step of a slow ramp
-* across a latch's input edge must not land the latch in its other state.
-option method=gear reltol=1e-4 trtol=1
+* KLU: the figures of ngspice's default solver within 1 mV at tt, in less time (design
+* runs of pump, pump_mc and pump_off)
+option klu
 save v(en) v(vdd) v(vdnw) v(dnw_ok) v(xp.ok) v(xp.n2) v(xp.vref)
+* ngspice's default integration (trapezoidal, reltol 1e-3, trtol 7): see the header
 tran 0.2n 109.2u 0 20n
 
 * the measures write into meas.log in the run folder; only the figures are printed

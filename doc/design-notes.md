@@ -662,6 +662,32 @@ on the pending list):
     overshoot (3.481 V at 2 us at ss_cold, nominal) and the linear stage's spread on
     top. Not fixed (pending): a start that overshoots less, or a linear stage with more
     loop gain (the open points).
+69. **`.ci/run` passed CI's two-hour limit** (the run after the narrowing of the pump's
+    statements: killed in the whole specification's sign-off; a clean clone here: the
+    specification's rows took 8092 s with the mode bench's five runs timed out at 30
+    min). Cause: this machine runs the benches about four times slower than the machine
+    of the sign-off run of 2026-12-24 02:19 (a pump_rdy sample at tt: 232 s alone
+    against 53 s), and the work since then had made the sign-off long: pump_rdy's 90
+    samples at Gear, reltol 1e-4 and trtol 1 (about 300 s each with eight runs at once),
+    and the mode bench, the longest single run (40 min at tt with the machine loaded),
+    queued last (signoff started the runs in the rows' order). Fix, with every row's
+    bench, corners, samples and limit as they were: pump_rdy at ngspice's default
+    integration (figures in its header); pump_thr's EN-low part, whose clock burst at
+    the ramps' tight tolerances took most of its run, in a second run of the same sample
+    at the default integration (its header); the pump benches but pump_thr on the KLU
+    solver (at tt pump_mc's figures the same, 77 s against 87 s; the pump bench's and
+    pump_off's within 1 mV and 0.03% of the current); the mode rows first among the
+    project's rows. Not taken: device bypass, which the mode bench uses, for the pump
+    benches (in pump_mc at tt it read VDNW's top 10 mV and the greatest node 5 mV
+    lower); KLU for tx_comp (it moved its time points, with no gain seen in a loaded
+    run); for pump_thr, ramps cut to the thresholds' span at the same rates and KLU: its
+    ramps are the cheap part (15 s of 85 s to 150 us at ff_hot), and with both, the
+    regulation latch read the restart at 4.059 V against 3.934 V at ff_hot (a printed
+    figure, no row): with either alone it read 3.934 V. ngspice applies no option
+    changed between a stop and a resume: after a first part at the default, a resume at
+    reltol 0.05 or at trapezoidal integration gave the same figures, to the last digit,
+    as a resume at Gear and reltol 1e-4 (pump_rdy, ss_cold sample 1), so a bench can't
+    change its integration part-way through a run.
 
 ## The drawn core
 
