@@ -687,7 +687,10 @@ on the pending list):
     changed between a stop and a resume: after a first part at the default, a resume at
     reltol 0.05 or at trapezoidal integration gave the same figures, to the last digit,
     as a resume at Gear and reltol 1e-4 (pump_rdy, ss_cold sample 1), so a bench can't
-    change its integration part-way through a run.
+    change its integration part-way through a run. With the fix `.ci/run` on a clean
+    clone with an empty HOME took 91 min (5464 s; the rows 4903 s, the mode bench about
+    53 min a corner) and ended SIGNOFF OPEN, the three rows of the pending list missed
+    as before and every other row met.
 
 ## The drawn core
 

@@ -46,7 +46,7 @@ the test or run that answers each and its result.
 
 | # | Finding | Test or run | Result |
 |---|---|---|---|
-| S1 | Losing EN or the wells' bias in Tx opened M1 at once under a live PA | The mode bench (`signoff sim signoff/tektrs.toml mode --corner <each> --samples 0`; the whole top, the controller in transistors, from a discharged pump): its PA drives 18 dBm from before each cause until 120 ns (the PA-off time) after READY's fall, then stops; the exits TX falling and EN falling (each 2 ns before a clock edge) and the clock stopped in Tx at the regulator's restart (n2 at its lowest), the clock then stopped to the end. Rows mode_hold (READY's fall to M1's gate under VDD/2, the least of the three exits, 120 ns), mode_interlock (the clock's last edge to the same, 500 ns), mode_vdnw_hold (the deep n-wells' least bias from READY's fall to M1 off, EN-low and clock-stop exits, 3.3 V), mode_pa_off (the PA's envelope 130-250 ns after each fall of READY, 0.05 V), and M1's and M2's device rows, S/D-to-body and the wells' reverse bias over windows that cover each hold | Met at the five corners (design runs of the final bench): hold 121.3-121.8 ns at the least (tt to ss_hot); with the clock stopped dnw_ok falls 48.9-96.3 ns after its last edge and M1's gate 187-369 ns after it; the wells' least bias through the holds 3.371 V (ss_cold); in the EN-low and clock-stop windows M1 1.920 V and M2 1.830 V at the most (ff_hot; 1.95 V), S/D-to-body 0.223 V (ff_hot; 0.3 V), the wells' reverse bias 2.349 V at the least (ss_cold; 1 V); the PA is off (0 V) from 130 ns after each fall of READY. A design run of the exit's phase (the controller, drv and rf, TX falling 0.7-3 ns before an edge) reads the least hold 120.8 ns (ff_cold; 120.9 ns at ff_hot, 121.4 ns at tt): READY falls before the edge that catches the exit, so the hold is 120 ns plus the clock-to-gate delay. The sign-off run of 2026-12-24 (`signoff run signoff/tektrs.toml`, SIGNOFF FAIL before the three rows below went on the pending list): hold 121.3-121.8 ns at the least over the five corners (row 120 ns), the clock's last edge to M1 off 196-415 ns (row 500 ns), the wells' least bias through the holds 3.316 V at ss_cold (row 3.3 V), M1 1.920 V and M2 1.830 V at the most (ff_hot), S/D-to-body 0.278 V (ff_cold); at ss_cold the operating point left READY at mid-rail at t = 0 and the bench's PA fired before EN into wells at 0 V (the wells' reverse bias -0.07 V in the start window); the bench now heeds READY only from EN, and its design run at ss_cold meets every row (the wells' reverse bias 2.170 V, EN to READY 1591 ns; design notes, failure 66) |
+| S1 | Losing EN or the wells' bias in Tx opened M1 at once under a live PA | The mode bench (`signoff sim signoff/tektrs.toml mode --corner <each> --samples 0`; the whole top, the controller in transistors, from a discharged pump): its PA drives 18 dBm from before each cause until 120 ns (the PA-off time) after READY's fall, then stops; the exits TX falling and EN falling (each 2 ns before a clock edge) and the clock stopped in Tx at the regulator's restart (n2 at its lowest), the clock then stopped to the end. Rows mode_hold (READY's fall to M1's gate under VDD/2, the least of the three exits, 120 ns), mode_interlock (the clock's last edge to the same, 500 ns), mode_vdnw_hold (the deep n-wells' least bias from READY's fall to M1 off, EN-low and clock-stop exits, 3.3 V), mode_pa_off (the PA's envelope 130-250 ns after each fall of READY, 0.05 V), and M1's and M2's device rows, S/D-to-body and the wells' reverse bias over windows that cover each hold | Met at the five corners (design runs of the final bench): hold 121.3-121.8 ns at the least (tt to ss_hot); with the clock stopped dnw_ok falls 48.9-96.3 ns after its last edge and M1's gate 187-369 ns after it; the wells' least bias through the holds 3.371 V (ss_cold); in the EN-low and clock-stop windows M1 1.920 V and M2 1.830 V at the most (ff_hot; 1.95 V), S/D-to-body 0.223 V (ff_hot; 0.3 V), the wells' reverse bias 2.349 V at the least (ss_cold; 1 V); the PA is off (0 V) from 130 ns after each fall of READY. A design run of the exit's phase (the controller, drv and rf, TX falling 0.7-3 ns before an edge) reads the least hold 120.8 ns (ff_cold; 120.9 ns at ff_hot, 121.4 ns at tt): READY falls before the edge that catches the exit, so the hold is 120 ns plus the clock-to-gate delay. The sign-off run of 2026-12-24 (`signoff run signoff/tektrs.toml`, SIGNOFF FAIL before the three rows below went on the pending list): hold 121.3-121.8 ns at the least over the five corners (row 120 ns), the clock's last edge to M1 off 196-415 ns (row 500 ns), the wells' least bias through the holds 3.316 V at ss_cold (row 3.3 V), M1 1.920 V and M2 1.830 V at the most (ff_hot), S/D-to-body 0.278 V (ff_cold); at ss_cold the operating point left READY at mid-rail at t = 0 and the bench's PA fired before EN into wells at 0 V (the wells' reverse bias -0.07 V in the start window); the bench now heeds READY only from EN, and its design run at ss_cold meets every row (the wells' reverse bias 2.170 V, EN to READY 1591 ns; design notes, failure 66). The sign-off run inside `.ci/run` of 2026-12-25, the fixed bench at all five corners: every mode row met, the wells' reverse bias 2.170 V at the least (ss_cold) |
 | S2 | No headroom over 18 dBm into 50 ohm | Not yet answered: the next piece of work (the power headroom: the gate-on level from the reference, p_max_dbm from tx_comp at both ends of the DNW window) | Open; the rows stand as signed off at 18 dBm into 50 ohm (tx_comp) |
 | S3 | READY might never rise in a mismatch sample: VDNW sat 15-46 mV over dnw_ok's rise over the corners, the hysteresis was 1 mV of taps and the rest comparator delay | pump_rdy: the pump alone, in each sample from EN with a discharged pump (dnw_ok rising, VDNW settled), then VDNW forced through a slow ramp down and up (5.6 mV/us) for the fall and rise thresholds; rows ready_rise_mismatch, dnw_ok_margin_mismatch, dnw_ok_fall_rdy_mismatch and dnw_ok_hyst_mismatch in 30 fixed-seed samples at tt, ss_cold and ff_hot; pump_thr's rows kept | dnw_ok rose in all 90 samples. VDNW settled less the rise: 32.5, 40.0 and 27.6 mV at the least (tt, ss_cold, ff_hot; row 20 mV); the fall 3.338, 3.316 and 3.328 V at the least (row 3.3 V); the hysteresis 35.2, 33.8 and 35.7 mV at the least (row 20 mV), of which about 23 mV from the taps at DC, the rest the comparator on the ramp. VDNW at most 3.468 V in 30 samples at ff_cold (pump_mc; row dnw_window_mismatch, 3.5 V). Fix: 6 um of poly between dnw_ok's taps, VDNW's set point 12 mV higher, a comparator with a matched second stage; the set point's spread is the linear stage's offset (design notes, failures 31-35). The sign-off run of 2026-12-24 (`signoff run signoff/tektrs.toml`, SIGNOFF FAIL before the three rows below went on the pending list): READY rose in all 90 samples; VDNW less the rise 20.5 mV at the least (ff_hot sample 19; row 20 mV); the hysteresis 33.2 mV at the least; the fall 3.297 V at ff_hot sample 29, 2 of 90 samples under 3.3 V (row dnw_ok_fall_rdy_mismatch, pending), and VDNW over 3.5 V in 4 of 120 samples of pump_mc at ss_cold (3.529 V; row dnw_window_mismatch, pending): the off mode's faster bandgap amplifier and the start from EN, merged after part thr's runs, took the window's edges back |
 | S4 | The pump's PMOS junctions forward-biased 0.97-1.19 V at every start | The pump bench judges the forward bias of the transfer switches, start-up diodes, gate doublers and linear stage (each p+ node to its n-well), and of stage 2's p-well to its deep n-well, from EN (the start from a discharged pump included; row pump_pmos_fwd, 0.3 V); pump_off the same junctions on the pump alone through a start, the off mode and a restart after 4 us of off mode (rows pump_off_start_fwd, pump_off_fwd, pump_restart_fwd); the planted fault pump_rect_partner_gate (the rectifiers' gates back on the partner nodes) reads 0.491 V there at tt. The wells' rectifiers' bootstrapped gates (ga1, gb1, ga2, gb2) are in neither bench's junction list | Native NMOS pre-biases of the wells from vdd, a soft start of the drivers' swing from the first burst of the clock, bootstrapped gates on the wells' rectifiers, stage 1's deep n-well on vdd (design notes, failures 39-60), the clock run from EN (failures 61-62). The sign-off run of 2026-12-24 (`signoff run signoff/tektrs.toml`): pump_pmos_fwd 0.182-0.248 V over the five corners, pump_off_start_fwd the same (met, for the junctions they judge); the restart 0.166-0.240 V but 0.316 V at ss_cold (row pump_restart_fwd, pending; failure 65); EN to both wells at 3.3 V 0.83 us at tt, 1.28 us at ss_cold (pump), over the architecture's 1 us budget at ss. Open, failing (pending): the rectifiers' bootstrapped gates forward-bias to their n-well past 0.3 V at the first clock edge of every start |
