@@ -46,6 +46,9 @@ tektrs pump_thr: the pump's four thresholds, from a slow ramp of VDNW and of n2
 .param vhi = 3.7
 .param nlo = 3.6
 .param nhi = 4.4
+* the tops as vectors of the control section (the second run holds the ramps there)
+.csparam vhi = {vhi}
+.csparam nhi = {nhi}
 
 Vdd   vdd  0 {vdd}
 * EN falls at 50 us + 2 tramp: 250 us in the ramps' run, 52 us in the second
@@ -87,8 +90,8 @@ echo "vbg_v = $&vbg0"
 * 1 us, so that EN falls at 52 us), dnw_ok having risen with the clock about 1 us
 * before EN falls (a measure that fails, and voids the run, if it hasn't)
 alterparam tramp = 1u
-alterparam vlo = 3.7
-alterparam nlo = 4.4
+alterparam vlo = $&vhi
+alterparam nlo = $&nhi
 reset
 option method=trap reltol=1e-3 trtol=7
 tran 20n 58u 0 50n
